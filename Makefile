@@ -6,9 +6,9 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ctia_bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup gmid rtl run test unit signoff clean
+.PHONY: all setup gmid rtl layout picture run test unit signoff clean
 
-all: setup gmid rtl
+all: setup gmid rtl layout
 
 # Python environment
 setup: $(VENV)/done
@@ -40,6 +40,18 @@ build/rtl/selftest_cosim.so: $(RTL)
 	mkdir -p build/rtl/verilator
 	cd build/rtl/verilator && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	cp build/rtl/verilator/.so $@
+
+# bandgap core layout
+layout: build/gds/bandgap_core.gds
+
+build/gds/bandgap_core.gds: layout/bandgap_core.py | setup
+	$(PYTHON) layout/bandgap_core.py --out $@
+
+# picture of the core for the docs, drawn from the built GDS
+picture: doc/bandgap_core.png
+
+doc/bandgap_core.png: build/gds/bandgap_core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # whole circuit at the typical corner
 run: all

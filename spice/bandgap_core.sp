@@ -195,7 +195,8 @@ xr2b2_42 r2b2_41 r2b2_42 vss sky130_fd_pr__res_high_po w=1.41 l=28.5
 xr2b2_43 r2b2_42 r2b2_43 vss sky130_fd_pr__res_high_po w=1.41 l=28.5
 xr2b2_44 r2b2_43 vss vss sky130_fd_pr__res_high_po w=1.41 l=28.5
 
-* wire load
-cw_e2 e2 vss 5f
+* row-end dummies
+xrd_1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=28.5  ; one at each end of the drawn row, so the outer units etch like the inner ones
+xrd_2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=28.5
 
 .ends bandgap_core

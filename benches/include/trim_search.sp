@@ -1,7 +1,11 @@
 * Trim search at 27 C
 * Runs at 27 C through a one-point temperature sweep, so that the corner's own temperature stays
 * in force for the analyses after it. Leaves the chosen code in the vector code and in trim_code.
+* It trims v(vi), or the node that a deck names in trim_node before the include.
 .control
+if $?trim_node = 0
+  set trim_node = vi
+end
 setplot const
 let code = 0
 let step = 0
@@ -21,7 +25,7 @@ while step lt 7
   alterparam trim_code = $&trial
   reset
   dc temp 27 27 1
-  let vnow = mean(v(vi))
+  let vnow = mean(v($trim_node))
   if step = 0
     let v16 = vnow
   end
