@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ctia_bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup gmid rtl layout picture run test unit signoff clean
+.PHONY: all setup gmid rtl layout picture run test unit signoff crossings selftest-crossed clean
 
 all: setup gmid rtl layout
 
@@ -56,6 +56,20 @@ doc/bandgap_core.png: build/gds/bandgap_core.gds layout/picture.py
 # whole circuit at the typical corner
 run: all
 	signoff sim $(CONFIG) function supply offset --corner tt -j $(JOBS)
+
+# records too long for CI: block benches at every crossing, and the self-test
+# mismatch run at the worst crossing
+CROSSINGS := ss_hot,ss_cold_hv,ff_cold,ff_hot_lv,fs_cold_lv,fs_cold_hv,fs_hot_lv,fs_hot_hv,sf_cold_lv,sf_cold_hv,sf_hot_lv,sf_hot_hv,ss_cold_lowres,ff_hot_highres,tt_cold_lowres,tt_hot_highres
+
+crossings: all
+	mkdir -p build/crossings
+	set -o pipefail; signoff sim benches/crossings/survey.toml bandgap_dc bandgap_startup_block buffer_loop trim_mux_dc strongarm_hold \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/survey | tee build/crossings/survey.txt
+
+selftest-crossed: all
+	mkdir -p build/crossings
+	set -o pipefail; signoff sim benches/crossings/selftest_mismatch.toml selftest -j $(JOBS) --out build/crossings/selftest \
+	  | tee build/crossings/selftest.txt
 
 # unit tests of the project's own measurements
 unit: setup

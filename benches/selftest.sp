@@ -61,7 +61,12 @@ while case lt 5
   alterparam vi_pull = $&pull_vi
   alterparam vim_pull = $&pull_vim
   reset
-  tran 0.2u 54u
+  * the trimmed die runs on past the end of the self-test
+  if case = 0
+    tran 0.2u 60u
+  else
+    tran 0.2u 54u
+  end
   meas tran pass_at_end find v(st_pass) at=53u
   meas tran done_at_end find v(st_done) at=53u
   meas tran vi_sampled find v(vi) at=25u
@@ -73,6 +78,33 @@ while case lt 5
   let failed = finished * (pass_at_end lt 0.8)
   if case = 0
     let unshifted_pass = finished * (pass_at_end gt 0.8)
+  end
+
+  * V_i of the trimmed die at each decision and after the self-test
+  * A decision starts at each rising edge of the gated comparator clock, four in each phase.
+  if case = 0
+    let half = v(vdd)[0] / 2
+    meas tran start_at when v(st_start)=$&half rise=1
+    let before_at = start_at - 20n
+    meas tran vi_before find v(vi) at=$&before_at
+    let vi_before_v = vi_before
+    let vi_sample_shift_mv = 0
+    let edge = 1
+    while edge le 8
+      meas tran vi_at_edge find v(vi) when v(xdut.cmp_clk)=$&half rise=$&edge
+      let edge_shift_mv = abs(vi_at_edge - vi_before) * 1000
+      if edge_shift_mv gt vi_sample_shift_mv
+        let vi_sample_shift_mv = edge_shift_mv
+      end
+      let edge = edge + 1
+    end
+    meas tran en_off when v(xdut.en)=$&half fall=1
+    let after_at = en_off + 10u
+    meas tran vi_after find v(vi) at=$&after_at
+    let vi_after_shift_mv = abs(vi_after - vi_before) * 1000
+    echo "vi_before_v = $&vi_before_v"
+    echo "vi_sample_shift_mv = $&vi_sample_shift_mv"
+    echo "vi_after_shift_mv = $&vi_after_shift_mv"
   end
   if case = 1
     let high_flagged = failed * shift_in_range

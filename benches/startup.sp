@@ -7,8 +7,15 @@ vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * working state, for the reference operating point only
 .nodeset v(xdut.xbg.xloop.a)=0.65 v(xdut.xbg.xloop.b)=0.65 v(xdut.xbg.xloop.ta)=0.33 v(xdut.xbg.xloop.tb)=0.33
 
+* restart stimulus: 50 uA into the gate line for 5 us stops the running core, open otherwise
+* It starts at 305 us, after the last sample of the skewed ramps, which end at 300 us.
+iforce vdd xdut.vbp dc 0 pwl(0 0 305u 0 305.1u 50u 310u 50u 310.1u 0)
+
 .control
 set num_threads=1
+save vi vim @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
 
 * The die as drawn, then skewed both ways by three sigma of mirror and op-amp pair mismatch
 * (0.95 mV on M1, 1.05 mV on the pair). Skew -1 pushes a core with both pnp off towards zero current.
@@ -26,13 +33,39 @@ foreach skew 0 -1 1
   let vim_ref_v = v(vim)
   echo "vi_ref_v = $&vi_ref_v"
   echo "vim_ref_v = $&vim_ref_v"
+  set vi_ref = "$&vi_ref_v"
 
-  * power up from nothing, errors in the post script
-  tran 1u 300u uic
+  * power up from nothing, errors in the post script; the nominal die then restarts
+  if $skew = 0
+    tran 1u 450u uic
+  else
+    tran 1u 300u uic
+  end
   meas tran vi_60_v find v(vi) at=60u
   meas tran vi_300_v find v(vi) at=300u
   meas tran vim_60_v find v(vim) at=60u
   meas tran vim_300_v find v(vim) at=300u
+
+  if $skew = 0
+    * sum every branch that the start-up draws from vdd or the gate line, once released
+    * Each branch is read at its off device. An on device in triode shows the solver's
+    * microvolt residue as tenths of a nA.
+    meas tran copy_leg find @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran comparator_tail find @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran kick_enable find @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] at=300u
+    meas tran kick find @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran detector find @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] at=300u
+    meas tran gate_pull find @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id] at=300u
+    let release_na = 1e9*(abs(copy_leg) + abs(comparator_tail) + abs(kick_enable) + abs(kick) + abs(detector) + abs(gate_pull))
+    echo "startup_release_na = $&release_na"
+
+    * restart from the zero-current state, 70 us and 140 us after the stimulus lets go
+    * The stimulus leaves the gate line a junction drop above vdd, so the restart has further
+    * to travel than a ramp and its early sample comes later than the ramp's 60 us.
+    meas tran vi_restart_early_v find v(vi) at=380u
+    meas tran vi_restart_late_v find v(vi) at=450u
+    echo "vi_restart_ref_v = $vi_ref"
+  end
 end
 .endc
 .end

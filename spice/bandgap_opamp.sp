@@ -6,13 +6,18 @@
 xm5 cs out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 0.4 of a mirror leg, 0.9 uA
 
 * input pair
-xm1 mir inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58  ; 2000 um2: 0.34 mV sigma at 10.9 mV um a device; lvt, 0.42 V inputs at ss -40 C
-xm2 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58  ; well on vdd lifts cs, 0.17 V across the pair at ff 85 C
+xm1 mir inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=20 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58  ; 2600 um2: 0.21 mV sigma a device at 10.9 mV um; lvt, 0.42 V inputs at ss -40 C
+* xm2 is 0.1% wider than xm1, for a systematic offset of +16 to +75 uV (tb above ta) at every
+* corner and crossing. With that sign a core whose pnp are both off is driven up to its working
+* state, so the released start-up leaves no other DC solution than the working and the dead state.
+xm2 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=130.12 l=20 nf=1 ad=37.73 as=37.73 pd=260.82 ps=260.82  ; well on vdd lifts cs
 
 * degenerated NMOS load
-xm3 mir mir sa vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; gm/ID 18, degenerated so its offset share is 0.4 of the pair's
-xm4 o1 mir sb vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrsa_1 sa rsa_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 8 x 24.5 kOhm, 90 mV at 0.45 uA
+* The lvt load at W/L 3 (gm/ID 24) holds mir about 0.12 V below a standard-Vt load, so the pair
+* keeps 0.22 V or more of Vsd where fast PMOS meets slow NMOS at 85 C.
+xm3 mir mir sa vss sky130_fd_pr__nfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 300 um2 at 5.5 mV um, degenerated to 0.43 of the pair's gm
+xm4 o1 mir sb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=10 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrsa_1 sa rsa_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 8 x 24.5 kOhm, 88 mV at 0.45 uA
 xrsa_2 rsa_1 rsa_2 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrsa_3 rsa_2 rsa_3 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrsa_4 rsa_3 rsa_4 vss sky130_fd_pr__res_high_po w=1.41 l=105
@@ -30,7 +35,7 @@ xrsb_7 rsb_6 rsb_7 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrsb_8 rsb_7 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
 
 * second stage into the gate line; o1 is a port so that the start-up kick can drive it
-xm6 out o1 sc vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; twice the load with half its degeneration: o1 sits at mir, no systematic offset
+xm6 out o1 sc vss sky130_fd_pr__nfet_01v8_lvt w=60 l=10 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; twice the load with half its degeneration: o1 sits at mir, no systematic offset
 xrsc_1 sc rsc_1 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrsc_2 rsc_1 rsc_2 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrsc_3 rsc_2 rsc_3 vss sky130_fd_pr__res_high_po w=1.41 l=105

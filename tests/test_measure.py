@@ -194,3 +194,46 @@ def test_startup_needs_its_reference_and_pairs():
         measure.startup_errors({"vi_ref_v": [0.5], "vi_60_v": [0.5, 0.5], "vi_300_v": [0.5, 0.5]}, "vi")
     with pytest.raises(measure.MeasureError):
         measure.printed_values("/nonexistent/run.log")
+
+
+# restart
+
+def test_restart_error_takes_the_larger_distance_in_both_orders():
+    values = {"vi_restart_ref_v": [0.5], "vi_restart_early_v": [0.497], "vi_restart_late_v": [0.5005]}
+    assert measure.restart_error_pct(values) == pytest.approx(0.6)
+    swapped = {"vi_restart_ref_v": [0.5], "vi_restart_early_v": [0.5005], "vi_restart_late_v": [0.497]}
+    assert measure.restart_error_pct(swapped) == pytest.approx(0.6)
+    above = {"vi_restart_ref_v": [0.5], "vi_restart_early_v": [0.503], "vi_restart_late_v": [0.5]}
+    assert measure.restart_error_pct(above) == pytest.approx(0.6)
+
+
+def test_restart_of_a_core_that_stays_dead_fails_the_row():
+    values = {"vi_restart_ref_v": [0.5], "vi_restart_early_v": [0.003], "vi_restart_late_v": [0.003]}
+    assert measure.restart_error_pct(values) == pytest.approx(99.4)
+
+
+def test_restart_needs_exactly_one_reference_and_pair(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.restart_error_pct({"vi_restart_early_v": [0.5], "vi_restart_late_v": [0.5]})
+    with pytest.raises(measure.MeasureError):
+        measure.restart_error_pct({"vi_restart_ref_v": [0.5], "vi_restart_early_v": [0.5, 0.5], "vi_restart_late_v": [0.5, 0.5]})
+    log = tmp_path / "run.log"
+    log.write_text("vi_restart_ref_v = 0.5\nvi_restart_early_v = failed\nvi_restart_late_v = 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.restart_error_pct(measure.printed_values(log))
+
+
+def test_command_line_startup_prints_the_restart(tmp_path):
+    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
+                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
+                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.49\nvi_restart_late_v = 0.5\n")
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "restart_error_pct = 2" in done.stdout
+    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
+                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n")
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "restart" in done.stderr

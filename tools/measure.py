@@ -181,6 +181,15 @@ def startup_errors(values, output):
     return [settling_error_pct(reference, pair) for reference, pair in zip(references, zip(early, late))]
 
 
+def restart_error_pct(values):
+    """Error in percent of V_i after the forced restart, the larger of its early and late distances."""
+    reference = values.get("vi_restart_ref_v", [])
+    early, late = values.get("vi_restart_early_v", []), values.get("vi_restart_late_v", [])
+    if not len(reference) == len(early) == len(late) == 1:
+        raise MeasureError(f"restart: {len(reference)} references, {len(early)} early and {len(late)} late values, not one each")
+    return settling_error_pct(reference[0], [early[0], late[0]])
+
+
 def main(argv):
     """Print 'name = value' lines for a bench's post script; files are read from $SIGNOFF_DIR."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -204,6 +213,7 @@ def main(argv):
         for output in ("vi", "vim"):
             for error in startup_errors(values, output):
                 print(f"{output}_error_pct = {error:.6g}")
+        print(f"restart_error_pct = {restart_error_pct(values):.6g}")
     else:
         raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG")
 

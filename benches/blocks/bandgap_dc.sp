@@ -26,7 +26,7 @@ xbiasn nb nb 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 
 
 .control
 set num_threads=1
-save vdd vtap xdut.xloop.a xdut.xloop.ta xdut.xloop.tb xdut.xloop.t16 xdut.xloop.xamp.cs
+save vdd vtap xdut.xloop.a xdut.xloop.ta xdut.xloop.tb xdut.xloop.t16 xdut.xloop.xamp.cs xdut.xloop.xamp.mir xdut.xloop.o1
 + @m.xdut.xloop.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xm3.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xloop.xamp.xm5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xamp.xm7.msky130_fd_pr__pfet_01v8[id]
 
@@ -37,9 +37,25 @@ let vtap27 = v(vtap)
 echo "v16 = $&v16"
 echo "vtap = $&vtap27"
 
-* sweep temperature for the box-method coefficient
+* sweep temperature both ways for the box-method coefficient
+* A DC point that fails Newton falls back on gmin stepping, which can settle where both pnp are
+* off if the die's offset has the wrong sign, and the released start-up does not leave that state
+* in a DC analysis. The sweep is run up and then down, and each temperature keeps the higher of
+* its two V(t16), which is the working state.
 dc temp -40 85 5
+let rising = v(xdut.xloop.t16)
+set rising_plot = $curplot
+dc temp 85 -40 -5
 let v16t = v(xdut.xloop.t16)
+let points = length(v16t)
+let index = 0
+while index lt points
+  let other = {$rising_plot}.rising[points - 1 - index]
+  if other gt v16t[index]
+    let v16t[index] = other
+  end
+  let index = index + 1
+end
 let tc = (maximum(v16t) - minimum(v16t))/mean(v16t)/125*1e6
 echo "tc_ppm = $&tc"
 
@@ -50,6 +66,7 @@ let amp = 1e6*(@m.xdut.xloop.xamp.xm5.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xlo
 let offset = 1e3*(v(xdut.xloop.tb) - v(xdut.xloop.ta))
 let mirror_vsd = v(vdd) - v(xdut.xloop.a)
 let tail_vsd = v(vdd) - v(xdut.xloop.xamp.cs)
+let pair_vsd = min(v(xdut.xloop.xamp.cs) - v(xdut.xloop.xamp.mir), v(xdut.xloop.xamp.cs) - v(xdut.xloop.o1))
 echo "core_ua = $&core"
 echo "opamp_ua = $&amp"
 echo "va = $&v(xdut.xloop.a)"
@@ -57,5 +74,6 @@ echo "vta = $&v(xdut.xloop.ta)"
 echo "input_offset_mv = $&offset"
 echo "mirror_vsd = $&mirror_vsd"
 echo "tail_vsd = $&tail_vsd"
+echo "pair_vsd = $&pair_vsd"
 .endc
 .end

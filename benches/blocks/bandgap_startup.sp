@@ -25,12 +25,9 @@ xbiasn nb nb 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 
 
 .control
 set num_threads=1
-save xdut.xloop.t16
-
-* measure the start-up current left after release
-op
-let istart = 1e9*(@m.xdut.xloop.xstart.xmc1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xloop.xstart.xmt1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xloop.xstart.xmz1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id])
-echo "startup_na = $&istart"
+save xdut.xloop.t16 @m.xdut.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
 
 * ramp the die as drawn, then skewed both ways by three sigma of mirror and pair
 * mismatch; skew -1 pushes a core with both pnp off towards zero current
@@ -60,6 +57,16 @@ foreach skew 0 -1 1
   if $skew = 0
     echo "error_60us_pct = $&err60"
     echo "error_300us_pct = $&err300"
+
+    * start-up current left after release, each branch read at its off device
+    meas tran copy_leg find @m.xdut.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran comparator_tail find @m.xdut.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran kick_enable find @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] at=300u
+    meas tran kick find @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran detector find @m.xdut.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] at=300u
+    meas tran gate_pull find @m.xdut.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id] at=300u
+    let istart = 1e9*(abs(copy_leg) + abs(comparator_tail) + abs(kick_enable) + abs(kick) + abs(detector) + abs(gate_pull))
+    echo "startup_na = $&istart"
   else
     if err gt $worst_skew
       set worst_skew = "$&err"

@@ -11,8 +11,14 @@ StrongARM decision and hold through the clock-low phase
 vsupply vdd 0 {vdd}
 
 * gate line stand-in for the bandgap
+* The trimmed bandgap puts 0.5 V across about 227 kOhm of tap string, so the stand-in draws 0.5 V over
+* a res_high_po of that size. Its current then follows the resistor corner and temperature as the
+* mirror's does, and the preamp's resistor loads sit where they sit on chip.
+vreference reference 0 0.5
+xreference reference reference_sense 0 sky130_fd_pr__res_high_po w=1.41 l=985
+vsense reference_sense 0 0
+fbias vbp 0 vsense 1
 xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-ibias vbp 0 2.2u
 
 * preamp enabled, en_b from a kit inverter as on chip
 xenable vdd 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
@@ -49,10 +55,12 @@ xload_n outn 0 0 vdd vdd load_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save vdd clk outp outn
+save vdd clk outp outn pad_p pad_n stage_p stage_n xpreamp.common
 * Use Gear integration, because trapezoidal ringing once flipped a held latch within one step.
 option method=gear
-tran 1n 10u
+* Cap the step at 0.2 ns. The latch regenerates in about 1 ns, and with the default 1 ns cap the
+* solver could settle a decision or flip a held latch on numerical error alone.
+tran 1n 10u 0 0.2n
 
 * expected decision at edges 1 to 9 us
 let expected = vector(9)
@@ -122,6 +130,31 @@ if delay_fall > delay_rise
   let decision_delay_ns = delay_fall * 1e9
 end
 
+* preamp gain and the pair's smaller drain headroom, settled before the decisions at 2 us (+) and 4 us (-)
+let preamp_gain = 1e6
+let preamp_vsd_v = supply
+let k = 0
+repeat 2
+  let at_time = 1.99u + k * 2u
+  meas tran stage_p_v find v(stage_p) at=$&at_time
+  meas tran stage_n_v find v(stage_n) at=$&at_time
+  meas tran pad_p_v find v(pad_p) at=$&at_time
+  meas tran pad_n_v find v(pad_n) at=$&at_time
+  meas tran common_v find v(xpreamp.common) at=$&at_time
+  let gain = (stage_p_v - stage_n_v) / (pad_p_v - pad_n_v)
+  let high_side = stage_p_v
+  if stage_n_v gt stage_p_v
+    let high_side = stage_n_v
+  end
+  if gain lt preamp_gain
+    let preamp_gain = gain
+  end
+  if common_v - high_side lt preamp_vsd_v
+    let preamp_vsd_v = common_v - high_side
+  end
+  let k = k + 1
+end
+
 echo "held = $&held"
 echo "decisions_correct = $&correct"
 echo "outp_high_v = $&outp_high_v"
@@ -129,5 +162,7 @@ echo "outp_low_v = $&outp_low_v"
 echo "outn_high_v = $&outn_high_v"
 echo "outn_low_v = $&outn_low_v"
 echo "decision_delay_ns = $&decision_delay_ns"
+echo "preamp_gain = $&preamp_gain"
+echo "preamp_vsd_v = $&preamp_vsd_v"
 .endc
 .end
