@@ -79,3 +79,55 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - selftest mismatch rows, and vim_vi_difference_mismatch.
 
 One change to the plan came later. The comparator clock runs only in the sampled cycles (a sample output of the sequencer gates it), not for as long as en is high, so that no decision kicks test_pad while it settles. The preamps are still biased for the whole self-test. The selftest rows at every corner and in the mismatch run cover the change.
+
+Review of the first landed circuit
+----------------------------------
+
+The circuit as it first landed was reviewed by reading its netlists and benches and by simulating it at crossings of the specification's ranges that the locked corners leave out. Findings C1 to C7 come from that review. Each is fixed in the circuit, and each crossing that once failed is a project row in ``signoff/crossed.toml``, which CI runs beside the locked configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - In the fs section at 85 C the bandgap op-amp's input pair kept 54 mV (1.62 V, low resistors) and 89 mV (1.98 V, high resistors) of source-drain voltage. The first stage lost its gain, the input offset grew to +0.93 mV and -0.50 mV, and the tempco reached 150 and 70 ppm/C.
+     - high
+     - The first-stage loads and the second-stage device are nfet_01v8_lvt at W/L 3, which hold mir about 0.12 V lower. The pair keeps 0.22 V or more at every crossing, and the input pair grew to 2600 um2 a device to keep the offset budget.
+     - vi_tempco_crossed, vi_trimmed_crossed and opamp_pair_headroom_crossed (bandgap_dc prints pair_vsd) in crossed.toml, vi_tempco and the loop rows at every locked corner.
+   * - C2
+     - At fs, 1.98 V, 85 C the start-up left V_i at 1.22 V 60 us after the ramp, and at ff, 1.62 V, 85 C the error at 60 us was 7 to 8.6%.
+     - high
+     - C1's fix, and a start-up whose gate-line pull stops once node a passes an lvt threshold, well before the working current, while a small kick into the op-amp's first-stage output brings the loop in without overshoot.
+     - startup_vi_crossed and startup_vim_crossed in crossed.toml (fs_hot_lv, fs_hot_hv, ff_hot_lv, ff_hot_highres), startup_vi and startup_vim at every locked corner.
+   * - C3
+     - The preamp tails switched on and off in their drains, took about 110 fC from the gate line, and moved the trimmed V_i by up to 2.4 mV during the self-test and after it.
+     - high
+     - The tails run at all times and en steers their current into the pair or into a diode near the same drain voltage. Supply current rises by 4.2 uA.
+     - selftest_vi_undisturbed and selftest_vi_recovered (at most 0.3 mV, every locked corner).
+   * - C4
+     - The release comparator's copy leg and tail, biased from the gate line, drew 44 to 94 nA after release at every crossing.
+     - medium
+     - The copy leg and the comparator tail are switched off by the release, and a keeper holds the release until node a falls. The zero-current detector, which carries no current in operation, sets the kick again when the core dies.
+     - startup_release_current (at most 1 nA) and startup_restart (at most 1%) at every locked corner.
+   * - C5
+     - No row read the core state that offset and psrr print, so a dead core still passed vim_vi_difference, and the corner offset rows carried no mismatch.
+     - medium
+     - Project rows hold node a between 0.5 V and 0.9 V in both benches, and the offset bench runs 30 mismatch samples at ss_cold and ff_hot.
+     - offset_core_state, psrr_core_state and vim_vi_difference_mismatch_extremes in ctia_bias.toml.
+   * - C6
+     - At fs, 85 C, 1.62 V the preamp's NMOS diode loads left its pair about 64 mV, and its gain fell to about 1.5.
+     - medium
+     - res_high_po loads carry the bandgap current, so the outputs sit near 0.58 V at every corner and the pair keeps 0.3 V or more. The StrongARM's pair and latch grew to keep the comparator's offset at 0.38 mV sigma with the lower gain.
+     - preamp_gain and preamp_headroom at every locked corner, preamp_gain_crossed in crossed.toml, and the selftest mismatch run at fs_hot_lv (``make selftest-crossed``, recorded in design_notes.rst).
+   * - C7
+     - The layout's row dummies were missing from the core's netlist, so netgen would count two devices more, and Magic takes the pnp collectors and resistor bodies from the substrate.
+     - medium
+     - Both dummies are in spice/bandgap_core.sp with every pin on vss. The row sits in a substrate tap ring wired to vss with no n-well under it, and layout/bandgap_core.py checks its common-centroid order and stops when it does not hold.
+     - lvs and drc in bandgap_core.toml, its planted fault (an unwired emitter), and tests/test_layout.py.
+
+The block bench strongarm_hold also lost its decisions at sf_cold_hv and fs_hot_hv. The cause was the bench's default 1 ns step, which let a held latch flip within one step. The bench now caps the step at 0.2 ns, and strongarm_holds_decision_crossed and strongarm_decides_2mv_crossed keep both crossings.

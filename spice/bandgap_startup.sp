@@ -46,7 +46,7 @@ xmk kx kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1
 
 * drive the op-amp's first-stage output up
 * The kick enters at o1, and the op-amp's second stage pulls the gate line down.
-xmko o1 vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.4 to 1 uA, about the first stage's own current, so o1 is near its working level at release
+xmko o1 vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.7 to 1.8 uA, near the first stage's own 0.9 uA, so o1 is near its working level at release
 
 * pull the gate line down while the core is dead
 * The long travel of the gate line from vdd to a mirror threshold is done by xmpl, which stops
@@ -54,7 +54,7 @@ xmko o1 vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=
 * current reaches its working value. The small o1 kick then brings the loop in without overshoot.
 xmda d a kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn d a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; strong against xmda, so d falls near the lvt threshold
-xmpl vbp d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; several uA at full d, the gate line slews at about 0.1 V/us
+xmpl vbp d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; about 4 uA at full d, so the gate line falls at up to 0.25 V/us
 
 * wire load
 cw_s s vss 2f

@@ -68,6 +68,15 @@ def test_phase_margin_falls_with_a_lower_second_pole():
     assert high > 70 > 51.9 > 40 > low
 
 
+def test_phase_margin_with_the_dominant_pole_below_the_sweep():
+    frequencies = sweep()
+    gains = [two_pole(f, gain=1e5, first=0.5, second=1e6) for f in frequencies]
+    assert math.degrees(cmath.phase(gains[0])) == pytest.approx(-63.4, abs=0.1)
+    margin, crossover = measure.phase_margin(frequencies, gains)
+    assert crossover == pytest.approx(49.9e3, rel=0.01)
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(crossover / 1e6)), abs=0.1)
+
+
 def test_phase_margin_refuses_a_positive_loop():
     frequencies = sweep()
     with pytest.raises(measure.MeasureError):

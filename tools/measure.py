@@ -107,8 +107,10 @@ def phase_margin(frequencies, gains):
             phase -= 360 * round((phase - last) / 360)
         phases.append(phase)
         last = phase
-    if abs(phases[0]) > 45:
-        raise MeasureError(f"the loop gain starts at {phases[0]:.0f} degrees, not near 0: a wrong sign or a positive-feedback loop")
+    # A dominant pole below the first frequency can leave the first phase as low as -90 degrees,
+    # while a loop of the wrong sign starts near 180 degrees.
+    if abs(phases[0]) >= 90:
+        raise MeasureError(f"the loop gain starts at {phases[0]:.0f} degrees, not between -90 and 90: a wrong sign or a positive-feedback loop")
     magnitudes = [abs(gain) for gain in gains]
     if magnitudes[0] <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")

@@ -2,7 +2,7 @@
 
 This IP is the column-readout bias reference of a star-tracker CMOS image sensor on SKY130. It delivers the photodiode bias V_i of 0.500 V to the CTIA pixels and, beside it, the guard bias V_im that drives the middle node of every T-type reset switch and must stay within 10 mV of V_i. Both come from one trimmed tap of a sub-1 V current-mode (Banba) bandgap, through two identical unity-gain buffers that each drive 20 pF. The supply is 1.62 to 1.98 V and the range is -40 to 85 C.
 
-The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. A self-biased start-up kicks the core and is then released. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. A SystemVerilog sequencer steps the mux and latches pass or fail.
+The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. A self-biased start-up kicks the core, latches its release and then draws no current, and it kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so starting or ending a test leaves V_i alone. A SystemVerilog sequencer steps the mux and latches pass or fail.
 
 ```
  vdd --+-- bandgap (core, op-amp, start-up, mirror) -- tap_string -- trim_mux <-- trim[4:0]
@@ -22,27 +22,43 @@ The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistor
 
 ## Results
 
-The table gives the worst figure of each row over the corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch run, from `signoff run signoff/ctia_bias.toml` on the schematic netlists. The bandgap core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test`. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The model does not exist yet.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| V_i after trim, typical (vi_trimmed_typical) | at most 1 mV | 0.096 mV | tt | schematic |
-| V_i after trim, every corner (vi_trimmed_corners) | at most 1% | 0.26% | ff_hot | schematic |
-| V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 17.1 ppm/C | ff_hot | schematic (extracted core pending) |
-| \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.001 mV (identical buffers) | every corner | schematic |
-| \|V_im - V_i\|, mismatch (vim_vi_difference_mismatch) | at most 10 mV | 1.30 mV | tt, sample 28 | schematic |
-| supply rejection at DC (psrr_dc) | at least 50 dB | 58.4 dB | ff_hot | schematic (extracted core pending) |
-| supply rejection at 1 MHz (psrr_1mhz) | at least 20 dB | 45.4 dB | ss_cold | schematic (extracted core pending) |
-| start-up error of V_i and V_im at 60 us (startup_vi, startup_vim) | at most 1% | 0.20% | ss_cold | schematic, nominal and 3-sigma skewed dies |
-| supply current, self-test off (supply_current) | at most 60 uA | 46.3 uA | tt | schematic |
-| self-test passes a good die, flags +3% and -3% (six selftest rows) | 1 | 1 | every corner and all 30 samples | schematic |
-| bandgap loop phase margin | at least 45 deg | 66.7 deg | ff_hot | schematic |
-| buffer phase margin, 20 pF and with mux and pad | at least 45 deg | 62.9 deg | ff_hot | schematic |
-| noise on V_i, 1 Hz to 1 MHz (stretch) | at most 100 uVrms | 238 uVrms | ff_hot | schematic, .noise, unmet |
+| V_i after trim, typical (vi_trimmed_typical) | at most 1 mV | 0.42 mV | tt | extracted core |
+| V_i after trim, every corner (vi_trimmed_corners) | at most 1% | 0.38% | ss_cold | extracted core |
+| V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 19.0 ppm/C | ff_hot | extracted core |
+| \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.001 mV (identical buffers) | every corner | extracted core |
+| \|V_im - V_i\|, mismatch (vim_vi_difference_mismatch) | at most 10 mV | 1.63 mV | tt, sample 9 | extracted core |
+| supply rejection at DC (psrr_dc) | at least 50 dB | 69.2 dB | ff_hot | extracted core |
+| supply rejection at 1 MHz (psrr_1mhz) | at least 20 dB | 46.0 dB | ss_cold | extracted core |
+| start-up error of V_i and V_im at 60 us (startup_vi, startup_vim) | at most 1% | 0.071% | ss_cold | extracted core, nominal and 3-sigma skewed dies |
+| supply current, self-test off (supply_current) | at most 60 uA | 50.6 uA | tt | extracted core |
+| self-test passes a good die, flags +3% and -3% (six selftest rows) | 1 | 1 | every corner and all 30 samples | extracted core |
+| bandgap loop phase margin | at least 45 deg | 60.6 deg | ff_hot | extracted core |
+| buffer phase margin, 20 pF and with mux and pad | at least 45 deg | 62.9 deg | ff_hot | extracted core |
+| noise on V_i, 1 Hz to 1 MHz (stretch) | at most 100 uVrms | 246 uVrms | ff_hot | extracted core, .noise, unmet |
 | model agreement | at most 2 mV | not built | | pending |
 | sequencer bench, reset test, route and slack | | not built | | pending |
 
-The trimmed code at tt is 16, with V_i at code 16 of 0.4999 V before trim.
+The trimmed code at tt is 16, with V_i at code 16 of 0.5004 V before trim.
+
+The project adds rows of its own in the same configuration:
+
+| row | limit | figure | where |
+|---|---|---|---|
+| start-up current after release (startup_release_current) | at most 1 nA | 0.030 nA | ff_hot |
+| restart after the core is forced to zero current (startup_restart) | at most 1% | 0.030% | ss_cold |
+| V_i moved by the self-test, at its decisions (selftest_vi_undisturbed) | at most 0.3 mV | 0.019 mV | ff_hot |
+| V_i 10 us after the self-test ends (selftest_vi_recovered) | at most 0.3 mV | 0.010 mV | ff_hot |
+| core node a in offset and psrr (offset_core_state, psrr_core_state) | 0.5 to 0.9 V | 0.569 to 0.800 V | ff_hot, ss_cold |
+| \|V_im - V_i\|, mismatch at ss_cold and ff_hot | at most 10 mV | 1.63 mV | ss_cold, sample 9 |
+| preamp gain and pair headroom (preamp_gain, preamp_headroom) | at least 7, at least 0.2 V | 9.5, 0.42 V | ff_hot |
+
+The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match of 187 devices, and a box tempco of the trimmed tap of 24.8 ppm/C at most (ff_hot, extracted) against 60 ppm/C. The drawn core is 361 um by 42.5 um (15,355 um2).
+
+signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V), and ends in SIGNOFF PASS. Its worst figures are a tempco of 18.6 ppm/C (ff_hot_lv), a trimmed error of 0.35% (fs_cold_lv), a start-up error of 0.052% (fs_hot_lv), 0.22 V across the op-amp's input pair (fs_hot_lv) and a preamp gain of 8.9 (fs_hot_lv).
 
 ## Ports
 
@@ -55,7 +71,7 @@ The trimmed code at tt is 16, with V_i at code 16 of 0.4999 V before trim.
 | test_pad | analog output | vi or vim during self-test, open otherwise |
 | vth_hi, vth_lo | analog inputs | thresholds forced by the tester at 0.5075 V and 0.4925 V |
 | clk | input | self-test clock from the tester, 1 MHz, stopped in normal mode |
-| rst_n | input | sequencer reset, active low. Hold it low in normal mode: reset opens the mux and turns the preamps off |
+| rst_n | input | sequencer reset, active low. Hold it low in normal mode: reset opens the mux and steers the preamps' current away from their input pairs |
 | st_start | input | a rising edge starts a self-test |
 | st_done, st_pass | outputs | the self-test has finished, and passed |
 
@@ -75,14 +91,17 @@ While you work on one bench, run it alone at one corner:
 
     signoff sim signoff/ctia_bias.toml function --corner tt
 
+The bandgap core is drawn by `make layout`, which writes build/gds/bandgap_core.gds, and `make picture` redraws doc/bandgap_core.png from it. Two records take too long for CI and are run by hand: `make crossings` runs each block's bench at sixteen crossings of the specification's ranges, and `make selftest-crossed` runs the self-test on 30 mismatch samples at the worst crossing. Their results are written down in doc/design_notes.rst.
+
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the parents bandgap.sp and ctia_bias.sp |
+| layout/ | the script that draws the bandgap core (bandgap_core.py) and the one that draws its picture |
 | rtl/ | the self-test sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches of the specification's rows, and block benches in benches/blocks/ |
-| signoff/ | the configuration, its locked limits and the pending list |
+| benches/ | ngspice testbenches of the specification's rows, block benches in benches/blocks/, and the configurations of the crossed-corner records in benches/crossings/ |
+| signoff/ | the configurations (ctia_bias, bandgap_core, crossed), the locked limits and the pending list |
 | tools/ | the gm/ID sweep and the benches' measurements |
-| tests/ | unit tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design notes |
+| tests/ | unit tests of the measurements and of the layout script's own checks, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes (with the crossed-corner records) and the picture of the core's layout |
