@@ -9,7 +9,8 @@ xm5 cs out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.5
 xm1 mir inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=20 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58  ; 2600 um2: 0.21 mV sigma a device at 10.9 mV um; lvt, 0.42 V inputs at ss -40 C
 * xm2 is 0.1% wider than xm1, for a systematic offset of +16 to +75 uV (tb above ta) at every
 * corner and crossing. With that sign a core whose pnp are both off is driven up to its working
-* state, so the released start-up leaves no other DC solution than the working and the dead state.
+* state, so a die without mismatch has no DC solution but the working and the dead state. A
+* mismatch offset of the other sign, at 0.32 mV sigma, can still park the core with both pnp off.
 xm2 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=130.12 l=20 nf=1 ad=37.73 as=37.73 pd=260.82 ps=260.82  ; well on vdd lifts cs
 
 * degenerated NMOS load
