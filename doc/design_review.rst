@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - S2
      - The shifted dies move vi and vim together, so a mux that routes vim in both phases still passes every self-test row, and a die with one bad buffer would pass in production.
      - high
-     - The selftest bench adds two self-tests in which 10 kOhm to vss overloads vi alone, then vim alone. selftest.low_flagged is 1 only if the low shift and both overloads are flagged.
-     - selftest (selftest_flags_low and its mismatch twin) at every corner.
+     - Two more self-tests, in which 10 kOhm to vss overloads vi alone, then vim alone. They run in their own bench, selftest_overload, whose flagged figure is 1 only if both overloads are flagged.
+     - selftest_overload (selftest_flags_overload and its mismatch twin) at every corner.
    * - S3
      - With rst_n tied high in the field the sequencer powers up in an arbitrary state, with the mux closed and the preamps on, and with no clock it never leaves it.
      - medium
