@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""Model bench: block fits, the model's V_i against the transistors'"""
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import ctia_bias_model as cbm  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+PARENTS = [ROOT / "spice" / "bandgap.sp", ROOT / "spice" / "ctia_bias.sp"]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TEMPS = np.arange(-40.0, 85.0 + 0.1, 5.0)
+CORE_CURRENTS = ["10n", "1.5u", "2u", "2.5u", "3u", "4u"]
+RESISTIVE_CURRENT = "10n"
+
+
+class BenchError(RuntimeError):
+    """A fixture failed or gave no usable data."""
+
+
+def amps(text):
+    scale = {"n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]]
+
+
+def kit_cell(name, library):
+    """One standard cell's subcircuit from the kit's netlist."""
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", library, re.M | re.S)
+    if not match:
+        raise BenchError(f"the kit has no {name}")
+    return match.group(0)
+
+
+def parents_text(cells_text, kit_netlist=KIT_CELLS, root=ROOT):
+    """The parent cells without their includes, because the listed cells come from the netlist,
+    and the kit's standard cells that only the parents place."""
+    lines = []
+    for path in PARENTS:
+        for line in path.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                continue
+            lines.append(line.replace("$ROOT", str(root)))
+    text = "\n".join(lines) + "\n"
+    defined = set(re.findall(r"^\.subckt (\S+)", cells_text, re.M | re.I))
+    placed = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", text, re.M)) - defined
+    if placed:
+        library = pathlib.Path(kit_netlist).read_text()
+        text += "\n".join(kit_cell(name, library) for name in sorted(placed)) + "\n"
+    return text
+
+
+def check_log(text, deck):
+    bad = [line for line in text.splitlines()
+           if line.startswith("Error") or "no such vector" in line or "out of interval" in line]
+    if bad:
+        raise BenchError(f"{deck}: {bad[0].strip()}")
+
+
+class Fixtures:
+    """Writes and runs the block decks in the run folder."""
+
+    def __init__(self, folder, header, cells):
+        self.folder = pathlib.Path(folder)
+        self.fill = {"@HEADER@": str(header), "@CELLS@": str(cells),
+                     "@PARENTS@": str(self.folder / "parents.spice"), "@ROOT@": str(ROOT)}
+        (self.folder / "parents.spice").write_text(parents_text(pathlib.Path(cells).read_text()))
+
+    def run(self, name, **extra):
+        text = (DECKS / f"{name}.sp").read_text()
+        for key, value in {**self.fill, **extra}.items():
+            text = text.replace(key, value)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        print(f"running {name}", flush=True)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+        check_log(log, name)
+        return log
+
+    def table(self, name, columns):
+        data = read_table(self.folder / name)
+        missing = [column for column in columns if column not in data]
+        if missing:
+            raise BenchError(f"{name} lacks {', '.join(missing)}")
+        return [np.array(data[column]) for column in columns]
+
+
+def temperature_column(data_names):
+    for name in data_names:
+        if name.startswith("temp"):
+            return name
+    raise BenchError("no temperature column")
+
+
+# Core fits
+def fit_core(fixtures):
+    fixtures.run("core")
+    tables = {}
+    for current in CORE_CURRENTS:
+        data = read_table(fixtures.folder / f"core_{current}")
+        temp = temperature_column(data)
+        tables[current] = {key: np.array(data[column]) for key, column in
+                           [("temp", temp), ("a", "v(a)"), ("b", "v(b)"), ("ta", "v(ta)"), ("tb", "v(tb)")]}
+    quiet = tables[RESISTIVE_CURRENT]
+    temps = quiet["temp"]
+    if not np.allclose(temps, TEMPS):
+        raise BenchError("the core sweep's temperatures are not -40 to 85 C in 5 C steps")
+    r2a = cbm.fit_resistor(temps, quiet["a"] / amps(RESISTIVE_CURRENT))
+    r2b = cbm.fit_resistor(temps, quiet["b"] / amps(RESISTIVE_CURRENT))
+    ka = float(np.mean(quiet["ta"] / quiet["a"]))
+    kb = float(np.mean(quiet["tb"] / quiet["b"]))
+
+    # pnp law from Q1: the branch current less the R2 current
+    points_t, points_i, points_v = [], [], []
+    for current in CORE_CURRENTS:
+        if current == RESISTIVE_CURRENT:
+            continue
+        table = tables[current]
+        iq1 = amps(current) - table["a"] / r2a.at(table["temp"])
+        points_t.append(table["temp"])
+        points_i.append(iq1)
+        points_v.append(table["a"])
+    points_t, points_i, points_v = map(np.concatenate, (points_t, points_i, points_v))
+    if np.any(points_i <= 0):
+        raise BenchError("Q1 carries no current at a forced point")
+    pnp, pnp_residual = cbm.fit_pnp(points_t, points_i, points_v)
+
+    # R1 and the unit count of Q2 from side b
+    side_t, side_i, side_v = [], [], []
+    for current in CORE_CURRENTS:
+        if current == RESISTIVE_CURRENT:
+            continue
+        table = tables[current]
+        side_t.append(table["temp"])
+        side_i.append(amps(current) - table["b"] / r2b.at(table["temp"]))
+        side_v.append(table["b"])
+    side_t, side_i, side_v = map(np.concatenate, (side_t, side_i, side_v))
+
+    def residual(p):
+        r1 = cbm.Resistor(*p[:3])
+        return side_i * r1.at(side_t) + pnp.vbe(side_i, side_t, math.exp(p[3])) - side_v
+
+    result = optimize.least_squares(residual, [50e3, 0.0, 0.0, math.log(8.0)],
+                                    x_scale=[1e4, 1e-3, 1e-6, 0.1], method="lm")
+    if not result.success:
+        raise BenchError(f"the R1 fit did not converge: {result.message}")
+    r1 = cbm.Resistor(*result.x[:3])
+    units = math.exp(result.x[3])
+    core = cbm.Core(pnp, r2a, r2b, r1, units, ka, kb)
+    fits = {"pnp_fit_mv": pnp_residual * 1e3, "side_b_fit_mv": float(np.max(np.abs(result.fun))) * 1e3}
+    return core, fits
+
+
+def fit_string(fixtures, current):
+    fixtures.run("string", **{"@CURRENT@": f"{current:.6e}"})
+    data = read_table(fixtures.folder / "string.txt")
+    temps = np.array(data[temperature_column(data)])
+    bottom = np.array(data["v(t0)"]) / current
+    segment = (np.array(data["v(t31)"]) - np.array(data["v(t0)"])) / (31 * current)
+    string = cbm.TapString(cbm.fit_resistor(temps, bottom), cbm.fit_resistor(temps, segment))
+    middle = np.array(data["v(t16)"]) / current
+    linearity = float(np.max(np.abs(string.resistance(16, temps) - middle) / middle))
+    return string, linearity
+
+
+def following(name, node, temps, values):
+    """A node that follows the values over temperature: 1 A into a resistor with a quadratic
+    temperature coefficient, fitted to them."""
+    fit = cbm.fit_resistor(temps, values)
+    return (f"i{name} 0 {node} dc 1\n"
+            f"r{name} {node} 0 {fit.r0:.9g} tc1={fit.tc1:.9g} tc2={fit.tc2:.9g}")
+
+
+def temperature_table(fixtures, name, columns):
+    data = read_table(fixtures.folder / name)
+    temps = np.array(data[temperature_column(data)])
+    if not np.allclose(temps, TEMPS):
+        raise BenchError(f"{name} does not cover -40 to 85 C in 5 C steps")
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise BenchError(f"{name} lacks {', '.join(missing)}")
+    return [np.array(data[column]) for column in columns]
+
+
+def mirror(fixtures, core, string):
+    """Gate line and leg ratios at the branch current, from the mirror's own drain currents."""
+    taps = [core.branch_current(t) * string.resistance(16, t) for t in TEMPS]
+    first = TEMPS[0]
+    current = core.branch_current(first)
+    va, vb = core.va(current, first), core.vb(current, first)
+    nodeset = (f".nodeset v(xloop.a)={va:.4f} v(xloop.b)={vb:.4f} v(xloop.ta)={core.ka * va:.4f} "
+               f"v(xloop.tb)={core.kb * vb:.4f} v(xloop.t31)={current * string.resistance(31, first):.4f}")
+    fixtures.run("mirror", **{"@TAP@": following("ref", "ref", TEMPS, taps), "@NODESET@": nodeset})
+    levels, errors, top_ratio, b_ratio = temperature_table(
+        fixtures, "mirror.txt", ["v(vbp)", "tap_error", "top_ratio", "b_ratio"])
+    if np.max(np.abs(errors)) > 5e-3:
+        raise BenchError(f"the gate-line servo misses the tap by {np.max(np.abs(errors)) * 1e3:.3f} mV")
+    return levels, top_ratio, b_ratio
+
+
+def spectrum(fixtures, name):
+    data = read_table(fixtures.folder / name)
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise BenchError(f"{name} lacks its frequency or spectrum")
+    return np.array(data["frequency"]), np.array(data["onoise_spectrum"]) ** 2
+
+
+def opamp_offsets(fixtures, core, vbp):
+    """Offset over temperature, and the input noise at the corner's temperature."""
+    common = [core.ka * core.va(core.branch_current(t), t) for t in TEMPS]
+    fixtures.run("opamp", **{"@COMMON@": following("common", "inn", TEMPS, common),
+                             "@GATE@": following("gate", "drive", TEMPS, vbp)})
+    return temperature_table(fixtures, "opamp.txt", ["offset"])[0], spectrum(fixtures, "opamp_noise.txt")
+
+
+def buffer_offsets(fixtures, taps, vbp):
+    """Offset over temperature, and the output noise at the corner's temperature."""
+    fixtures.run("buffer", **{"@TAP@": following("tap", "inp", TEMPS, taps),
+                              "@GATE@": following("gate", "vbp", TEMPS, vbp)})
+    return temperature_table(fixtures, "buffer.txt", ["offset"])[0], spectrum(fixtures, "buffer_noise.txt")
+
+
+def noise_transfer(columns):
+    """Op-amp input noise to the tap in the closed loop, from the loop broken at the gate line:
+    (amp / sense) tap / (1 - amp), each per volt on the gate line."""
+    tap = columns["tap_re"] + 1j * columns["tap_im"]
+    amp = columns["amp_re"] + 1j * columns["amp_im"]
+    sense = columns["sense_re"] + 1j * columns["sense_im"]
+    if np.any(np.abs(sense) == 0):
+        raise BenchError("the broken loop shows no signal at the op-amp's inputs")
+    return np.abs(amp / sense * tap / (1 - amp))
+
+
+def loop_transfer(fixtures, core, gate, temp):
+    """Noise transfer from the op-amp's inputs to the tap over frequency at code 16."""
+    current = core.branch_current(temp)
+    va, vb = core.va(current, temp), core.vb(current, temp)
+    nodeset = (f".nodeset v(xloop.a)={va:.4f} v(xloop.b)={vb:.4f} v(xloop.ta)={core.ka * va:.4f} "
+               f"v(xloop.tb)={core.kb * vb:.4f}")
+    fixtures.run("top", **{"@GATE@": f"{gate:.6f}", "@NODESET@": nodeset})
+    data = read_table(fixtures.folder / "top.txt")
+    names = ["frequency", "tap_re", "tap_im", "amp_re", "amp_im", "sense_re", "sense_im"]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise BenchError(f"top.txt lacks {', '.join(missing)}")
+    columns = {name: np.array(data[name]) for name in names}
+    return columns["frequency"], noise_transfer(columns)
+
+
+def transistor_sweep(fixtures):
+    """The whole circuit trimmed at 27 C over temperature, and its .noise figure."""
+    log = fixtures.run("sweep")
+    data = read_table(fixtures.folder / "sweep.txt")
+    temps = np.array(data[temperature_column(data)])
+    code = re.findall(r"^trim_code = (\S+)\s*$", log, re.M)
+    noise = re.findall(r"^transistor_noise_uvrms = (\S+)\s*$", log, re.M)
+    if len(code) != 1 or len(noise) != 1:
+        raise BenchError("the whole-circuit log lacks its trim code or noise figure")
+    return temps, np.array(data["v(vi)"]), np.array(data["v(vim)"]), int(float(code[0])), float(noise[0])
+
+
+def build(fixtures, corner_temp):
+    core, fits = fit_core(fixtures)
+    current = core.branch_current(cbm.NOMINAL_C)
+    string, linearity = fit_string(fixtures, current)
+    vbp, top_ratio, b_ratio = mirror(fixtures, core, string)
+    core.b_ratio = cbm.interpolator(TEMPS, b_ratio)
+    opamp, opamp_noise = opamp_offsets(fixtures, core, vbp)
+    opamp_at = cbm.interpolator(TEMPS, opamp)
+    mirror_at = cbm.interpolator(TEMPS, top_ratio)
+    taps = np.array([mirror_at(t) * core.branch_current(t, opamp_at(t)) * string.resistance(16, t)
+                     for t in TEMPS])
+    buffers, buffer_noise = buffer_offsets(fixtures, taps, vbp)
+    buffer_at = cbm.interpolator(TEMPS, buffers)
+    reference = cbm.Reference(core, string, opamp_at, buffer_at, buffer_at, mirror_at)
+    transfer = loop_transfer(fixtures, core, float(np.interp(corner_temp, TEMPS, vbp)), corner_temp)
+    parameters = {
+        "pnp": vars(core.pnp), "r2a": vars(core.r2a), "r2b": vars(core.r2b), "r1": vars(core.r1),
+        "units": core.units, "ka": core.ka, "kb": core.kb,
+        "bottom": vars(string.bottom), "segment": vars(string.segment),
+        "temps": TEMPS.tolist(), "opamp_offset": opamp.tolist(), "buffer_offset": buffers.tolist(),
+        "gate_line": vbp.tolist(), "top_ratio": top_ratio.tolist(), "b_ratio": b_ratio.tolist(),
+        "string_linearity": linearity, **fits,
+    }
+    return reference, parameters, (opamp_noise, buffer_noise, transfer)
+
+
+def output_noise(reference, code, temp, spectra):
+    """V_i noise density squared: the core's and the op-amp's input noise through the closed
+    loop to the tap, scaled from code 16 to the trimmed code, plus one buffer's own noise."""
+    (frequencies, opamp_psd), (buffer_frequencies, buffer_psd), (loop_frequencies, transfer) = spectra
+    if not (np.allclose(frequencies, buffer_frequencies) and np.allclose(frequencies, loop_frequencies)):
+        raise BenchError("the noise spectra and the loop are on different frequencies")
+    scale = reference.string.resistance(code, temp) / reference.string.resistance(16, temp)
+    core_psd = cbm.core_input_noise(reference.core, reference.core.branch_current(temp), temp)
+    density = (transfer * scale) ** 2 * (opamp_psd + core_psd) + buffer_psd
+    return frequencies, density, float(transfer[0] * scale), core_psd
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"model bench: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        fixtures = Fixtures(folder, header, cells)
+        reference, parameters, spectra = build(fixtures, corner_temp)
+        code = reference.trim()
+        model_vi, model_vim = reference.sweep(code, TEMPS)
+        code_vi = [reference.outputs(trial, cbm.NOMINAL_C)[0] for trial in range(reference.string.taps)]
+        frequencies, density, gain, core_psd = output_noise(reference, code, corner_temp, spectra)
+        model_noise = cbm.integrate_noise(frequencies, np.sqrt(density))
+        temps, vi, vim, transistor_code, transistor_noise = transistor_sweep(fixtures)
+        if not np.allclose(temps, TEMPS):
+            raise BenchError("the whole-circuit sweep's temperatures differ from the model's")
+    except (BenchError, MeasureError, cbm.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    vi_error = np.abs(model_vi - vi) * 1e3
+    vim_error = np.abs(model_vim - vim) * 1e3
+    parameters.update({"code": code, "model_vi": model_vi.tolist(), "model_vim": model_vim.tolist(),
+                       "transistor_vi": vi.tolist(), "transistor_vim": vim.tolist(),
+                       "transistor_code": transistor_code, "code_vi": code_vi,
+                       "noise_frequency": frequencies.tolist(), "model_noise_density": np.sqrt(density).tolist(),
+                       "offset_gain": gain})
+    (folder / "model.json").write_text(json.dumps(parameters, indent=1))
+
+    # Print the model's figures beside the transistors'
+    figures = {
+        "vi_error_mv": float(vi_error.max()),
+        "vim_error_mv": float(vim_error.max()),
+        "model_trim_code": code,
+        "transistor_trim_code": transistor_code,
+        "model_vi_tempco_ppm": cbm.box_tempco_ppm(TEMPS, model_vi),
+        "transistor_vi_tempco_ppm": cbm.box_tempco_ppm(TEMPS, vi),
+        "model_vi_25c_v": float(model_vi[np.argmin(np.abs(TEMPS - 25))]),
+        "transistor_vi_25c_v": float(vi[np.argmin(np.abs(TEMPS - 25))]),
+        "model_offset_gain": gain,
+        "model_core_noise_nv": math.sqrt(core_psd) * 1e9,
+        "model_noise_uvrms": model_noise * 1e6,
+        "transistor_noise_uvrms": transistor_noise,
+        "pnp_fit_mv": parameters["pnp_fit_mv"],
+        "side_b_fit_mv": parameters["side_b_fit_mv"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Model bench helpers"""
+
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+
+
+# parents
+def test_parents_lose_their_includes_and_gain_missing_kit_cells():
+    cells = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+    text = bench.parents_text(cells, CASES / "model_kit_cells.spice", root="/project")
+    assert ".include" not in text.lower()
+    assert ".subckt bandgap_loop" in text and ".subckt ctia_bias" in text
+    assert "/project/build/rtl/selftest_cosim.so" in text
+    assert text.count(".subckt sky130_fd_sc_hd__and2_1") == 1
+    assert ".subckt sky130_fd_sc_hd__inv_1" not in text
+
+
+def test_a_kit_cell_the_kit_lacks_fails(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text("* no cells\n")
+    with pytest.raises(bench.BenchError):
+        bench.parents_text("", kit)
+
+
+# logs
+@pytest.mark.parametrize("line", ["Error: no such vector v(xloop.t31)",
+                                  "Error: measure  vos  when(WHEN) : out of interval"])
+def test_ngspice_errors_fail(line):
+    with pytest.raises(bench.BenchError):
+        bench.check_log(f"Circuit: fixture\n{line}\n", "fixture")
+
+
+def test_a_clean_log_passes():
+    bench.check_log("Circuit: fixture\nNote: Starting dynamic gmin stepping\n", "fixture")
+
+
+# temperature-following source
+def test_following_source_reproduces_a_quadratic():
+    temps = np.arange(-40, 86, 5.0)
+    values = 0.5 + 1e-4 * (temps - 27) - 2e-7 * (temps - 27) ** 2
+    lines = bench.following("ref", "ref", temps, values).splitlines()
+    assert lines[0] == "iref 0 ref dc 1"
+    words = dict(word.split("=") for word in lines[1].split()[4:])
+    r0 = float(lines[1].split()[3])
+    at_85 = r0 * (1 + float(words["tc1"]) * 58 + float(words["tc2"]) * 58 ** 2)
+    assert r0 == pytest.approx(0.5, rel=1e-9)
+    assert at_85 == pytest.approx(values[-1], rel=1e-9)
+
+
+# closed-loop noise transfer
+def test_noise_transfer_of_a_known_loop():
+    data = bench.read_table(CASES / "model_top.txt")
+    transfer = bench.noise_transfer({name: np.array(values) for name, values in data.items()})
+    # amp / sense = -9900 at 1 Hz, so the tap moves 0.5 x 9900 / 100 = 49.5 a volt
+    assert transfer[0] == pytest.approx(49.5)
+    assert transfer[1] == pytest.approx(0.5 * 900 / 10)
+
+
+# whole-circuit sweep
+class Folder(bench.Fixtures):
+    def __init__(self, folder, log):
+        self.folder = folder
+        self.log = log
+
+    def run(self, name, **extra):
+        return self.log
+
+
+def test_sweep_reads_code_noise_and_outputs(tmp_path):
+    shutil.copy(CASES / "model_sweep.txt", tmp_path / "sweep.txt")
+    temps, vi, vim, code, noise = bench.transistor_sweep(Folder(tmp_path, (CASES / "model_sweep_ok.log").read_text()))
+    assert code == 16 and noise == pytest.approx(211.757)
+    assert list(temps) == [-40, 85] and vim[1] - vi[1] == pytest.approx(1e-4)
+
+
+def test_sweep_without_its_noise_figure_fails(tmp_path):
+    shutil.copy(CASES / "model_sweep.txt", tmp_path / "sweep.txt")
+    with pytest.raises(bench.BenchError):
+        bench.transistor_sweep(Folder(tmp_path, (CASES / "model_sweep_no_noise.log").read_text()))
+
+
+def test_sweep_without_its_table_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.transistor_sweep(Folder(tmp_path, (CASES / "model_sweep_ok.log").read_text()))
+
+
+def test_core_fit_without_its_tables_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.fit_core(Folder(tmp_path, ""))
