@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ctia_bias.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup gmid rtl layout picture run test unit signoff crossings selftest-crossed clean
+.PHONY: all setup gmid rtl layout picture run test unit signoff crossings selftest-crossed montecarlo datasheet clean
 
 all: setup gmid rtl layout
 
@@ -68,8 +68,31 @@ crossings: all
 
 selftest-crossed: all
 	mkdir -p build/crossings
-	set -o pipefail; signoff sim benches/crossings/selftest_mismatch.toml selftest -j $(JOBS) --out build/crossings/selftest \
+	set -o pipefail; signoff sim benches/crossings/selftest_mismatch.toml selftest selftest_overload -j $(JOBS) --out build/crossings/selftest \
 	  | tee build/crossings/selftest.txt
+
+# model Monte Carlo over 10,000 dies, with each parameter's spread from 30 mismatch samples
+MODEL_SPREAD := build/records/model_spread
+
+montecarlo: all
+	mkdir -p build/records
+	set -o pipefail; signoff sim $(CONFIG) model --corner tt -j 1 --out build/records/model_nominal \
+	  | tee build/records/model_nominal.txt
+	set -o pipefail; signoff sim benches/records/model_spread.toml model -j $(JOBS) --out $(MODEL_SPREAD) \
+	  | tee build/records/model_spread.txt
+	$(PYTHON) model/montecarlo.py build/records/model_nominal/spec/model/tt/model.json $(MODEL_SPREAD)/spec/model \
+	  --dies 10000 --seed 1 \
+	  --markdown doc/montecarlo.md --png doc/montecarlo.png
+
+# datasheet plots, drawn from the benches and the model at three corners
+DATASHEET_SIM := build/datasheet/sim
+DATASHEET_BENCHES := model psrr startup offset noise
+
+# A missed row still leaves its data, so the plots are drawn before the simulation's status is passed on.
+datasheet: all
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(DATASHEET_SIM); \
+	  status=$$?; \
+	  $(PYTHON) tools/datasheet_plots.py $(DATASHEET_SIM)/spec --out doc/datasheet && exit $$status
 
 # unit tests of the project's own measurements
 unit: setup

@@ -10,5 +10,9 @@ noise v(vi) vsupply dec 20 1 1meg
 setplot noise2
 let vi_uvrms = onoise_total * 1e6
 echo "vi_uvrms = $&vi_uvrms"
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.txt onoise_spectrum
 .endc
 .end

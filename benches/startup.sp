@@ -13,7 +13,9 @@ iforce vdd xdut.vbp dc 0 pwl(0 0 305u 0 305.1u 50u 310u 50u 310.1u 0)
 
 .control
 set num_threads=1
-save vi vim @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+save vi vim vdd @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
 
@@ -38,6 +40,7 @@ foreach skew 0 -1 1
   * power up from nothing, errors in the post script; the nominal die then restarts
   if $skew = 0
     tran 1u 450u uic
+    wrdata startup.txt v(vi) v(vim) v(vdd)
   else
     tran 1u 300u uic
   end

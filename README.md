@@ -22,27 +22,29 @@ The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistor
 
 ## Results
 
-The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test`. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The model does not exist yet.
+The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test`, which ends in SIGNOFF PASS. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the typical figures and the curves.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
 | V_i after trim, typical (vi_trimmed_typical) | at most 1 mV | 0.42 mV | tt | extracted core |
 | V_i after trim, every corner (vi_trimmed_corners) | at most 1% | 0.38% | ss_cold | extracted core |
 | V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 19.0 ppm/C | ff_hot | extracted core |
-| \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.001 mV (identical buffers) | every corner | extracted core |
+| \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.00002 mV (identical buffers) | every corner | extracted core |
 | \|V_im - V_i\|, mismatch (vim_vi_difference_mismatch) | at most 10 mV | 1.63 mV | tt, sample 9 | extracted core |
 | supply rejection at DC (psrr_dc) | at least 50 dB | 69.2 dB | ff_hot | extracted core |
 | supply rejection at 1 MHz (psrr_1mhz) | at least 20 dB | 46.0 dB | ss_cold | extracted core |
 | start-up error of V_i and V_im at 60 us (startup_vi, startup_vim) | at most 1% | 0.071% | ss_cold | extracted core, nominal and 3-sigma skewed dies |
 | supply current, self-test off (supply_current) | at most 60 uA | 50.6 uA | tt | extracted core |
 | self-test passes a good die, flags +3% and -3% (six selftest rows) | 1 | 1 | every corner and all 30 samples | extracted core |
+| model against transistors, V_i from -40 to 85 C (model_agreement) | at most 2 mV | 0.30 mV | ff_hot | model against extracted core |
 | bandgap loop phase margin | at least 45 deg | 60.6 deg | ff_hot | extracted core |
 | buffer phase margin, 20 pF and with mux and pad | at least 45 deg | 62.9 deg | ff_hot | extracted core |
 | noise on V_i, 1 Hz to 1 MHz (stretch) | at most 100 uVrms | 246 uVrms | ff_hot | extracted core, .noise, unmet |
-| model agreement | at most 2 mV | not built | | pending |
-| sequencer bench, reset test, route and slack | | not built | | pending |
+| sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL |
+| sequencer route violations | 0 | 0 | sky130hd | routed |
+| sequencer setup and hold slack, 5% derate, 100 ns clock | at least 0 ns | setup 48.7 ns (slow), hold 0.16 ns (fast) | slow and fast corners | routed |
 
-The trimmed code at tt is 16, with V_i at code 16 of 0.5004 V before trim.
+The trimmed code at tt is 16, with V_i at code 16 of 0.5004 V before trim. The model's trimmed tempco is 16.0 to 19.4 ppm/C against the transistors' 14.5 to 19.0 ppm/C, and its noise estimate is 147 to 300 uVrms against .noise's 179 to 246 uVrms.
 
 The project adds rows of its own in the same configuration:
 
@@ -50,15 +52,20 @@ The project adds rows of its own in the same configuration:
 |---|---|---|---|
 | start-up current after release (startup_release_current) | at most 1 nA | 0.030 nA | ff_hot |
 | restart after the core is forced to zero current (startup_restart) | at most 1% | 0.030% | ss_cold |
-| V_i moved by the self-test, at its decisions (selftest_vi_undisturbed) | at most 0.3 mV | 0.019 mV | ff_hot |
+| V_i moved by the self-test, at its decisions (selftest_vi_undisturbed) | at most 0.3 mV | 0.020 mV | ff_hot |
 | V_i 10 us after the self-test ends (selftest_vi_recovered) | at most 0.3 mV | 0.010 mV | ff_hot |
+| self-test flags V_i and then V_im overloaded by 10 kOhm (selftest_flags_overload and its mismatch twin) | 1 | 1 | every corner and all 30 samples |
 | core node a in offset and psrr (offset_core_state, psrr_core_state) | 0.5 to 0.9 V | 0.569 to 0.800 V | ff_hot, ss_cold |
 | \|V_im - V_i\|, mismatch at ss_cold and ff_hot | at most 10 mV | 1.63 mV | ss_cold, sample 9 |
 | preamp gain and pair headroom (preamp_gain, preamp_headroom) | at least 7, at least 0.2 V | 9.5, 0.42 V | ff_hot |
 
+Three planted faults are caught. A mirror leg drawn at half length (tests/faults/mirror_leg_short.patch) doubles the model's mirror ratio and fails vi_trimmed_typical, a start-up kick held off fails startup_vi, and a sequencer that reads the flags in the settle cycles fails sequencer_bench. The core's layout fault is in its own configuration.
+
 The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match of 187 devices, and a box tempco of the trimmed tap of 24.8 ppm/C at most (ff_hot, extracted) against 60 ppm/C. The drawn core is 361 um by 42.5 um (15,355 um2).
 
 signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V), and ends in SIGNOFF PASS. Its worst figures are a tempco of 18.6 ppm/C (ff_hot_lv), a trimmed error of 0.35% (fs_cold_lv), a start-up error of 0.052% (fs_hot_lv), 0.22 V across the op-amp's input pair (fs_hot_lv) and a preamp gain of 8.9 (fs_hot_lv).
+
+The items still open are in signoff/pending: the noise stretch row, a second stable state of the core that a die with an adverse op-amp offset can reach (doc/design_notes.rst, under Parked core after release), and the sequencer's flow bench, which takes 125 to 144 s of CPU against the 2-minute budget of a bench run.
 
 ## Ports
 
@@ -77,7 +84,7 @@ signoff/crossed.toml holds each crossing of the specification's ranges that once
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, which judges every row of the specification and prints its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make, Python 3 and the SKY130 kit under $PDK_ROOT (sky130A). `make` creates a Python environment in .venv and installs requirements.txt there.
+The project needs the sign-off command `signoff`, which judges every row of the specification and prints its verdict on the last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, OpenROAD-flow-scripts under $FLOW_HOME with the sky130hd platform, GNU make, Python 3 and the SKY130 kit under $PDK_ROOT (sky130A). `make` creates a Python environment in .venv and installs requirements.txt there.
 
 Run the whole circuit at the typical corner. This prints the trim code, V_i, V_im and the supply current:
 
@@ -91,7 +98,9 @@ While you work on one bench, run it alone at one corner:
 
     signoff sim signoff/ctia_bias.toml function --corner tt
 
-The bandgap core is drawn by `make layout`, which writes build/gds/bandgap_core.gds, and `make picture` redraws doc/bandgap_core.png from it. Two records take too long for CI and are run by hand: `make crossings` runs each block's bench at sixteen crossings of the specification's ranges, and `make selftest-crossed` runs the self-test on 30 mismatch samples at the worst crossing. Their results are written down in doc/design_notes.rst.
+The bandgap core is drawn by `make layout`, which writes build/gds/bandgap_core.gds, and `make picture` redraws doc/bandgap_core.png from it. `make datasheet` runs the model, psrr, startup, offset and noise benches at the three locked corners and redraws the plots in doc/datasheet/.
+
+Three records take too long for CI and are run by hand. `make crossings` runs each block's bench at sixteen crossings of the specification's ranges, and `make selftest-crossed` runs the self-test on 30 mismatch samples at the worst crossing. Their results are written down in doc/design_notes.rst. `make montecarlo` runs the model bench at tt and on 30 mismatch samples, then draws 10,000 dies from the model and writes doc/montecarlo.md and doc/montecarlo.png.
 
 ## Files
 
@@ -99,9 +108,11 @@ The bandgap core is drawn by `make layout`, which writes build/gds/bandgap_core.
 |---|---|
 | spice/ | one subcircuit a block, and the parents bandgap.sp and ctia_bias.sp |
 | layout/ | the script that draws the bandgap core (bandgap_core.py) and the one that draws its picture |
-| rtl/ | the self-test sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches of the specification's rows, block benches in benches/blocks/, and the configurations of the crossed-corner records in benches/crossings/ |
+| rtl/ | the self-test sequencer and its d_cosim wrapper, and its Icarus testbench and reset test in rtl/test/ |
+| model/ | the model (ctia_bias_model.py), its command bench (bench.py) with the block decks it runs (model/decks/), and the Monte Carlo (montecarlo.py) |
+| flow/ | the sequencer's OpenROAD flow on sky130hd: configuration, constraints, the run script and its timing script |
+| benches/ | ngspice testbenches of the specification's rows, the sequencer's command bench, block benches in benches/blocks/, and the configurations of the records in benches/crossings/ and benches/records/ |
 | signoff/ | the configurations (ctia_bias, bandgap_core, crossed), the locked limits and the pending list |
-| tools/ | the gm/ID sweep and the benches' measurements |
+| tools/ | the gm/ID sweep, the benches' measurements, the flow's figures and the datasheet's plots |
 | tests/ | unit tests of the measurements and of the layout script's own checks, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes (with the crossed-corner records) and the picture of the core's layout |
+| doc/ | the datasheet and its plots, the design review table, the design notes (with the crossed-corner records), the Monte Carlo record and the picture of the core's layout |

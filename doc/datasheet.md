@@ -1,0 +1,158 @@
+# CTIA bias reference on SKY130
+
+This IP biases the column readout of a star-tracker CMOS image sensor. It delivers the photodiode bias V_i of 0.500 V to the CTIA pixels and, beside it, the guard bias V_im for the middle node of every T-type reset switch. V_im follows V_i within 10 mV, so that the reset switches leak no current into the photodiodes that would swamp the photocurrent of a dim star. Both outputs come from one trimmed tap of a sub-1 V current-mode (Banba) bandgap, through two identical unity-gain buffers that each drive 20 pF. A production self-test checks both outputs against a window that the tester forces.
+
+The IP runs from 1.62 V to 1.98 V over -40 C to 85 C.
+
+## Block diagram
+
+```
+ vdd --+-- bandgap (core, op-amp, start-up, mirror) -- tap_string -- trim_mux <-- trim[4:0]
+       |                                                        |
+       |                                                      vtap
+       |                                        +---------------+---------------+
+       |                                     buffer                          buffer
+       |                                        |                               |
+       |                                    vi (20 pF)                     vim (20 pF)
+       |                                        +--> output_mux <---------------+
+       |                                                  |
+       |                       test_pad --> preamp --> strongarm (hi) <-- vth_hi
+       |                                \-> preamp --> strongarm (lo) <-- vth_lo
+       |                                                  |
+       +------------ clk, rst_n, st_start --> selftest_sequencer --> st_done, st_pass
+```
+
+The bandgap core is a 1:8 pair of pnp_05v5 devices in a 3 x 3 common-centroid array. Each V_BE is split by res_high_po resistors, so that the two-stage op-amp senses about half a V_BE and its PMOS input pair keeps its headroom at ss and -40 C. A self-biased start-up kicks the core, latches its release once Q1 conducts, and then draws no current. The mirror's third leg drives a 32-tap res_high_po string, and the 5-bit trim picks the tap in steps of 0.4%. The self-test's transmission-gate mux brings V_i or V_im to test_pad, where two preamps and clocked StrongARM comparators compare it with vth_hi and vth_lo. The SystemVerilog sequencer steps the mux and latches the result.
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| vi | analog output | photodiode bias, 0.500 V after trim, for a 20 pF load |
+| vim | analog output | guard bias within 10 mV of vi, for a 20 pF load |
+| trim0 to trim4 | static inputs | trim code (trim4 is the MSB), set once at 27 C; code 16 is the centre |
+| test_pad | analog output | vi or vim during a self-test, open otherwise |
+| vth_hi, vth_lo | analog inputs | window thresholds forced by the tester, 0.5075 V and 0.4925 V |
+| clk | input | self-test clock from the tester, 1 MHz |
+| rst_n | input | sequencer reset, active low |
+| st_start | input | a rising edge starts a self-test |
+| st_done, st_pass | outputs | the self-test has finished, and it passed |
+
+## Normal operation
+
+In the field, hold the pins as follows.
+
+| pin | level | reason |
+|---|---|---|
+| rst_n | low | reset opens the mux, clears both comparator latches and steers the preamps' current away from their input pairs |
+| clk | low, stopped | the comparators draw no current with the clock stopped |
+| st_start | low | |
+| trim0 to trim4 | the die's trim code, static | |
+| vth_hi, vth_lo | any level between vss and vdd, for example vss | the preamps are off and draw no current from them |
+| test_pad | unconnected or a high-impedance load | the mux is open |
+
+The supply current in this mode is 50.6 uA at tt, 1.8 V and 27 C.
+
+## Trim procedure
+
+Trim each die once at 27 C, with the pins held as in normal operation, by measuring V_i at the vi pin:
+
+1. Start from code 0. For each bit from trim4 down to trim0, set the bit, and keep it only if V_i is then at most 0.500 V.
+2. Measure V_i at the code found and at the code above it, and keep the one nearer 0.500 V.
+3. Burn or store the code and apply it to trim0 to trim4.
+
+The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. Before trim, V_i at code 16 is 0.5004 V at tt. The trimmed code is 16 at tt and ff_hot and 15 at ss_cold. Over 30 mismatch samples at tt the code ranged from 9 to 21.
+
+## Self-test
+
+The self-test checks that both outputs lie inside a window of ±1.5% around 0.500 V. A die shifted by ±3% must fail, and a good die must pass. Force vth_hi to 0.5075 V and vth_lo to 0.4925 V, release rst_n, run clk at 1 MHz, and raise st_start.
+
+| phase | cycles of clk | mux | comparators |
+|---|---|---|---|
+| start | 2 to 3 | open | st_start passes a two-stage synchroniser |
+| V_i open | 1 | open | preamps on |
+| V_i settle | 16 | vi to test_pad | idle |
+| V_i sample | 4 | vi to test_pad | decide while clk is high; the flags are read at the next rising edge |
+| V_im open | 1 | open | |
+| V_im settle | 16 | vim to test_pad | idle |
+| V_im sample | 4 | vim to test_pad | as for V_i |
+| done | until the next reset or start | open | off |
+
+st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most 0.020 mV at its decisions and leaves it within 0.010 mV of its earlier value 10 us after it ends.
+
+Note that the tester must move rst_n and st_start at least 2 ns after a rising edge of clk, because the flow's timing assumes it.
+
+## Electrical characteristics
+
+The figures come from `signoff run signoff/ctia_bias.toml` in `make test` (CI), at the three locked corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors), and from 30-sample mismatch runs with fixed seeds. Every bench simulates the bandgap core as drawn and extracted (capacitance only) and every other block as its schematic, which the table calls extracted core. Min and max are the extremes over the corners, or over the samples where the conditions say so. Typ is tt. The model's figures are marked as such.
+
+| parameter | conditions | min | typ | max | limit | source |
+|---|---|---|---|---|---|---|
+| \|V_i - 0.5 V\| after trim | tt, 27 C | | 0.42 mV | | at most 1 mV | extracted core |
+| \|V_i - 0.5 V\| after trim at 27 C, at the corner's temperature | every corner | 0.084% | 0.084% | 0.38% (ss_cold) | at most 1% | extracted core |
+| V_i temperature coefficient, box method, trimmed | -40 C to 85 C | 14.5 ppm/C (ss_cold) | 16.4 ppm/C | 19.0 ppm/C (ff_hot) | at most 60 ppm/C | extracted core |
+| V_i temperature coefficient, box method, trimmed | -40 C to 85 C | 16.0 ppm/C (ss_cold) | 16.8 ppm/C | 19.4 ppm/C (ff_hot) | | model |
+| \|V_im - V_i\| before trim | every corner, no mismatch | | below 0.00002 mV | | at most 10 mV | extracted core |
+| \|V_im - V_i\| before trim | 30 samples each at tt, ss_cold and ff_hot | 0.014 mV | | 1.63 mV | at most 10 mV | extracted core |
+| \|V_im - V_i\| before trim | 10,000 dies at tt | | 0.64 mV mean | 3.2 mV | at most 10 mV | model |
+| supply rejection of V_i, 20 pF load | DC | 69.2 dB (ff_hot) | 70.0 dB | 72.0 dB (ss_cold) | at least 50 dB | extracted core |
+| supply rejection of V_i, 20 pF load | 1 MHz | 46.0 dB (ss_cold) | 48.3 dB | 47.9 dB (ff_hot) | at least 20 dB | extracted core |
+| start-up error of V_i and V_im | 50 us after a 10 us ramp, nominal die and dies skewed by 3 sigma | 0.0009% (ff_hot) | 0.0091% | 0.071% (ss_cold) | at most 1% | extracted core |
+| supply current, self-test off | tt, 27 C | | 50.6 uA | | at most 60 uA | extracted core |
+| self-test passes a trimmed die, flags it 7 codes up and down | every corner and 30 samples at tt | pass | pass | pass | pass | extracted core |
+| self-test flags V_i and then V_im pulled to vss by 10 kOhm | every corner and 30 samples at tt | pass | pass | pass | pass | extracted core |
+| model against transistors, V_i from -40 C to 85 C | each trimmed at 27 C | 0.22 mV (ss_cold) | 0.26 mV | 0.30 mV (ff_hot) | at most 2 mV | model and extracted core |
+| bandgap loop phase margin | | 60.6 deg (ff_hot) | 62.7 deg | 63.2 deg (ss_cold) | at least 45 deg | extracted core |
+| buffer phase margin | 20 pF, and 20 pF with the mux and a 10 pF pad | 62.9 deg (ff_hot) | 70.7 deg | 84.0 deg | at least 45 deg | extracted core |
+| integrated noise on V_i, 1 Hz to 1 MHz | .noise, code 16 | 179 uVrms (ss_cold) | 212 uVrms | 246 uVrms (ff_hot) | at most 100 uVrms (stretch, unmet) | extracted core |
+| integrated noise on V_i, 1 Hz to 1 MHz | trimmed code | 147 uVrms (ss_cold) | 229 uVrms | 300 uVrms (ff_hot) | | model |
+
+The noise bench runs .noise at code 16 without a trim, which is also the trimmed code at tt and ff_hot. ngspice has no periodic noise analysis, so these are estimates of the self-test-off state. The model's noise is an estimate built from the op-amp's and the buffer's own .noise and the core's resistor and shot noise, through the loop broken at the gate line, at the trimmed code.
+
+The self-test sequencer is judged as logic. Its Icarus testbench and reset test report 0 failures and 0 outputs that are unknown after reset. Through the kit's stock OpenROAD flow on sky130hd (147 cells), it routes with 0 violations. With the clock constrained at 100 ns and a 5% derate, its worst setup slack is 48.7 ns at the slow corner (ss, 100 C, 1.60 V) and 49.5 ns at the fast corner (ff, -40 C, 1.95 V), and its worst hold slack is 0.64 ns and 0.16 ns.
+
+## Typical curves
+
+The curves were drawn by tools/datasheet_plots.py from the run folders of the same `make test` run. `make datasheet` runs the model, psrr, startup, offset and noise benches again at the three corners and redraws them.
+
+V_i against temperature, trimmed at 27 C, at the three corners. The model's points lie within 0.30 mV of the transistors' curves:
+
+![V_i against temperature](datasheet/vi_temperature.png)
+
+Supply rejection of V_i with the 20 pF load. Note the peak near 35 to 45 kHz, where V_i follows a ripple on vdd with a gain of up to 1.17 at ff_hot (1.07 at tt and 0.95 at ss_cold), so the IP gives no rejection there. The specification sets limits at DC and at 1 MHz only.
+
+![Supply rejection](datasheet/psrr.png)
+
+Start-up after a 10 us supply ramp. V_i overshoots to 0.68 V at ss_cold (0.64 V at tt, 0.66 V at ff_hot) before it settles, so the pixels see up to 0.18 V above their bias during power-up:
+
+![Start-up](datasheet/startup.png)
+
+V_i against trim code at 27 C (model):
+
+![V_i against trim code](datasheet/vi_trim_code.png)
+
+|V_im - V_i| over the 30 mismatch samples at tt:
+
+![Offset histogram](datasheet/offset_histogram.png)
+
+Noise density of V_i from .noise at code 16. The density falls as 1/f up to about 1 kHz and then stays near 1 uV/rtHz until the string-top filter near 50 kHz. At tt, the band from 1 kHz to 1 MHz carries 200 uVrms of the 212 uVrms, and the band below 1 kHz 71 uVrms:
+
+![Noise density](datasheet/noise.png)
+
+## Yield from the model
+
+`make montecarlo` draws 10,000 dies from the model at tt, with each parameter's spread taken from the model bench on 30 mismatch samples. Its record is in [montecarlo.md](montecarlo.md). No die exceeds 60 ppm/C (41 ppm/C at most) or 10 mV of |V_im - V_i| (3.2 mV at most), and 0.58% of the dies trim to a code within 7 of either end of the range, where the self-test's shifted codes would leave 0 to 31. The model's spread of V_i before trim is 1.26% sigma, wider than the 0.98% of the transistors' 30 offset samples at tt, so these yield figures are pessimistic.
+
+## Layout
+
+The bandgap core is drawn by layout/bandgap_core.py with gdstk and is 361 um by 42.5 um (15,355 um2). Q1 sits in the centre of the 3 x 3 pnp array. The 176 units of R1 and R2 and two dummies lie in one mirrored common-centroid row inside a substrate tap ring. Magic and KLayout find no DRC errors, and netgen matches 187 devices (`signoff run signoff/bandgap_core.toml`). The other blocks are not drawn yet.
+
+![Bandgap core layout](bandgap_core.png)
+
+## Open items
+
+- The noise on V_i is 179 uVrms to 246 uVrms against the stretch goal of 100 uVrms.
+- With no start-up current after release, a die whose op-amp offset has the wrong sign has a second stable state, with both pnp off and the core parked at a low current. No supply ramp in the benches has entered it, but DC sweeps with mismatch and one self-test sample at the fs_hot_lv crossing have. A fix is not settled.
+- The comparator clock is clk AND sample, which leaves one short extra pulse after the last sampled cycle of each phase as the mux opens. The sequencer ignores that decision, but it kicks test_pad.
+- Only the bandgap core is drawn. Every other block is simulated as its schematic with estimated wire loads.
