@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import ctia_bias_model as cbm  # noqa: E402
-from measure import MeasureError, read_table  # noqa: E402
+from measure import MeasureError, box_tempco_ppm, printed_values, read_columns  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 PARENTS = [ROOT / "spice" / "bandgap.sp", ROOT / "spice" / "ctia_bias.sp"]
@@ -25,6 +25,7 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/
 TEMPS = np.arange(-40.0, 85.0 + 0.1, 5.0)
 CORE_CURRENTS = ["10n", "1.5u", "2u", "2.5u", "3u", "4u"]
 RESISTIVE_CURRENT = "10n"
+SWEEP_TEMPERATURE = "temp-sweep"
 
 
 class BenchError(RuntimeError):
@@ -94,68 +95,44 @@ class Fixtures:
         check_log(log, name)
         return log
 
-    def table(self, name, columns):
-        data = read_table(self.folder / name)
-        missing = [column for column in columns if column not in data]
-        if missing:
-            raise BenchError(f"{name} lacks {', '.join(missing)}")
-        return [np.array(data[column]) for column in columns]
 
-
-def temperature_column(data_names):
-    for name in data_names:
-        if name.startswith("temp"):
-            return name
-    raise BenchError("no temperature column")
+def temperature_table(fixtures, name, columns):
+    """The named columns of a temperature sweep, which must run over TEMPS."""
+    temps, *values = map(np.array, read_columns(fixtures.folder / name, [SWEEP_TEMPERATURE, *columns]))
+    if temps.shape != TEMPS.shape or not np.allclose(temps, TEMPS):
+        raise BenchError(f"{name} does not cover -40 to 85 C in 5 C steps")
+    return values
 
 
 # Core fits
 def fit_core(fixtures):
     fixtures.run("core")
-    tables = {}
-    for current in CORE_CURRENTS:
-        data = read_table(fixtures.folder / f"core_{current}")
-        temp = temperature_column(data)
-        tables[current] = {key: np.array(data[column]) for key, column in
-                           [("temp", temp), ("a", "v(a)"), ("b", "v(b)"), ("ta", "v(ta)"), ("tb", "v(tb)")]}
-    quiet = tables[RESISTIVE_CURRENT]
-    temps = quiet["temp"]
-    if not np.allclose(temps, TEMPS):
-        raise BenchError("the core sweep's temperatures are not -40 to 85 C in 5 C steps")
-    r2a = cbm.fit_resistor(temps, quiet["a"] / amps(RESISTIVE_CURRENT))
-    r2b = cbm.fit_resistor(temps, quiet["b"] / amps(RESISTIVE_CURRENT))
-    ka = float(np.mean(quiet["ta"] / quiet["a"]))
-    kb = float(np.mean(quiet["tb"] / quiet["b"]))
+    tables = {current: temperature_table(fixtures, f"core_{current}", ["v(a)", "v(b)", "v(ta)", "v(tb)"])
+              for current in CORE_CURRENTS}
+    quiet_a, quiet_b, quiet_ta, quiet_tb = tables[RESISTIVE_CURRENT]
+    r2a = cbm.fit_resistor(TEMPS, quiet_a / amps(RESISTIVE_CURRENT))
+    r2b = cbm.fit_resistor(TEMPS, quiet_b / amps(RESISTIVE_CURRENT))
+    ka = float(np.mean(quiet_ta / quiet_a))
+    kb = float(np.mean(quiet_tb / quiet_b))
 
-    # pnp law from Q1: the branch current less the R2 current
-    points_t, points_i, points_v = [], [], []
-    for current in CORE_CURRENTS:
-        if current == RESISTIVE_CURRENT:
-            continue
-        table = tables[current]
-        iq1 = amps(current) - table["a"] / r2a.at(table["temp"])
-        points_t.append(table["temp"])
-        points_i.append(iq1)
-        points_v.append(table["a"])
-    points_t, points_i, points_v = map(np.concatenate, (points_t, points_i, points_v))
-    if np.any(points_i <= 0):
+    # pnp currents on both sides: the branch current less the R2 current
+    driven = [current for current in CORE_CURRENTS if current != RESISTIVE_CURRENT]
+    side_t = np.concatenate([TEMPS for _ in driven])
+    side_a = np.concatenate([tables[current][0] for current in driven])
+    side_b = np.concatenate([tables[current][1] for current in driven])
+    forced = np.concatenate([np.full(TEMPS.shape, amps(current)) for current in driven])
+    iq1 = forced - side_a / r2a.at(side_t)
+    iq2 = forced - side_b / r2b.at(side_t)
+
+    # pnp law from Q1
+    if np.any(iq1 <= 0):
         raise BenchError("Q1 carries no current at a forced point")
-    pnp, pnp_residual = cbm.fit_pnp(points_t, points_i, points_v)
+    pnp, pnp_residual = cbm.fit_pnp(side_t, iq1, side_a)
 
     # R1 and the unit count of Q2 from side b
-    side_t, side_i, side_v = [], [], []
-    for current in CORE_CURRENTS:
-        if current == RESISTIVE_CURRENT:
-            continue
-        table = tables[current]
-        side_t.append(table["temp"])
-        side_i.append(amps(current) - table["b"] / r2b.at(table["temp"]))
-        side_v.append(table["b"])
-    side_t, side_i, side_v = map(np.concatenate, (side_t, side_i, side_v))
-
     def residual(p):
         r1 = cbm.Resistor(*p[:3])
-        return side_i * r1.at(side_t) + pnp.vbe(side_i, side_t, math.exp(p[3])) - side_v
+        return iq2 * r1.at(side_t) + pnp.vbe(iq2, side_t, math.exp(p[3])) - side_b
 
     result = optimize.least_squares(residual, [50e3, 0.0, 0.0, math.log(8.0)],
                                     x_scale=[1e4, 1e-3, 1e-6, 0.1], method="lm")
@@ -170,13 +147,11 @@ def fit_core(fixtures):
 
 def fit_string(fixtures, current):
     fixtures.run("string", **{"@CURRENT@": f"{current:.6e}"})
-    data = read_table(fixtures.folder / "string.txt")
-    temps = np.array(data[temperature_column(data)])
-    bottom = np.array(data["v(t0)"]) / current
-    segment = (np.array(data["v(t31)"]) - np.array(data["v(t0)"])) / (31 * current)
-    string = cbm.TapString(cbm.fit_resistor(temps, bottom), cbm.fit_resistor(temps, segment))
-    middle = np.array(data["v(t16)"]) / current
-    linearity = float(np.max(np.abs(string.resistance(16, temps) - middle) / middle))
+    bottom, middle, top = temperature_table(fixtures, "string.txt", ["v(t0)", "v(t16)", "v(t31)"])
+    string = cbm.TapString(cbm.fit_resistor(TEMPS, bottom / current),
+                           cbm.fit_resistor(TEMPS, (top - bottom) / (31 * current)))
+    middle = middle / current
+    linearity = float(np.max(np.abs(string.resistance(16, TEMPS) - middle) / middle))
     return string, linearity
 
 
@@ -188,26 +163,22 @@ def following(name, node, temps, values):
             f"r{name} {node} 0 {fit.r0:.9g} tc1={fit.tc1:.9g} tc2={fit.tc2:.9g}")
 
 
-def temperature_table(fixtures, name, columns):
-    data = read_table(fixtures.folder / name)
-    temps = np.array(data[temperature_column(data)])
-    if not np.allclose(temps, TEMPS):
-        raise BenchError(f"{name} does not cover -40 to 85 C in 5 C steps")
-    missing = [column for column in columns if column not in data]
-    if missing:
-        raise BenchError(f"{name} lacks {', '.join(missing)}")
-    return [np.array(data[column]) for column in columns]
+def working_nodeset(core, temp, top=None):
+    """A .nodeset of the core's working state at one temperature, and of the string top if given."""
+    current = core.branch_current(temp)
+    va, vb = core.va(current, temp), core.vb(current, temp)
+    line = (f".nodeset v(xloop.a)={va:.4f} v(xloop.b)={vb:.4f} v(xloop.ta)={core.ka * va:.4f} "
+            f"v(xloop.tb)={core.kb * vb:.4f}")
+    if top is not None:
+        line += f" v(xloop.t31)={current * top.resistance(31, temp):.4f}"
+    return line
 
 
 def mirror(fixtures, core, string):
     """Gate line and leg ratios at the branch current, from the mirror's own drain currents."""
     taps = [core.branch_current(t) * string.resistance(16, t) for t in TEMPS]
-    first = TEMPS[0]
-    current = core.branch_current(first)
-    va, vb = core.va(current, first), core.vb(current, first)
-    nodeset = (f".nodeset v(xloop.a)={va:.4f} v(xloop.b)={vb:.4f} v(xloop.ta)={core.ka * va:.4f} "
-               f"v(xloop.tb)={core.kb * vb:.4f} v(xloop.t31)={current * string.resistance(31, first):.4f}")
-    fixtures.run("mirror", **{"@TAP@": following("ref", "ref", TEMPS, taps), "@NODESET@": nodeset})
+    fixtures.run("mirror", **{"@TAP@": following("ref", "ref", TEMPS, taps),
+                              "@NODESET@": working_nodeset(core, TEMPS[0], string)})
     levels, errors, top_ratio, b_ratio = temperature_table(
         fixtures, "mirror.txt", ["v(vbp)", "tap_error", "top_ratio", "b_ratio"])
     if np.max(np.abs(errors)) > 5e-3:
@@ -216,10 +187,8 @@ def mirror(fixtures, core, string):
 
 
 def spectrum(fixtures, name):
-    data = read_table(fixtures.folder / name)
-    if "frequency" not in data or "onoise_spectrum" not in data:
-        raise BenchError(f"{name} lacks its frequency or spectrum")
-    return np.array(data["frequency"]), np.array(data["onoise_spectrum"]) ** 2
+    frequency, density = read_columns(fixtures.folder / name, ["frequency", "onoise_spectrum"])
+    return np.array(frequency), np.array(density) ** 2
 
 
 def opamp_offsets(fixtures, core, vbp):
@@ -250,30 +219,21 @@ def noise_transfer(columns):
 
 def loop_transfer(fixtures, core, gate, temp):
     """Noise transfer from the op-amp's inputs to the tap over frequency at code 16."""
-    current = core.branch_current(temp)
-    va, vb = core.va(current, temp), core.vb(current, temp)
-    nodeset = (f".nodeset v(xloop.a)={va:.4f} v(xloop.b)={vb:.4f} v(xloop.ta)={core.ka * va:.4f} "
-               f"v(xloop.tb)={core.kb * vb:.4f}")
-    fixtures.run("top", **{"@GATE@": f"{gate:.6f}", "@NODESET@": nodeset})
-    data = read_table(fixtures.folder / "top.txt")
+    fixtures.run("top", **{"@GATE@": f"{gate:.6f}", "@NODESET@": working_nodeset(core, temp)})
     names = ["frequency", "tap_re", "tap_im", "amp_re", "amp_im", "sense_re", "sense_im"]
-    missing = [name for name in names if name not in data]
-    if missing:
-        raise BenchError(f"top.txt lacks {', '.join(missing)}")
-    columns = {name: np.array(data[name]) for name in names}
+    columns = dict(zip(names, map(np.array, read_columns(fixtures.folder / "top.txt", names))))
     return columns["frequency"], noise_transfer(columns)
 
 
 def transistor_sweep(fixtures):
     """The whole circuit trimmed at 27 C over temperature, and its .noise figure."""
-    log = fixtures.run("sweep")
-    data = read_table(fixtures.folder / "sweep.txt")
-    temps = np.array(data[temperature_column(data)])
-    code = re.findall(r"^trim_code = (\S+)\s*$", log, re.M)
-    noise = re.findall(r"^transistor_noise_uvrms = (\S+)\s*$", log, re.M)
+    fixtures.run("sweep")
+    temps, vi, vim = map(np.array, read_columns(fixtures.folder / "sweep.txt", [SWEEP_TEMPERATURE, "v(vi)", "v(vim)"]))
+    printed = printed_values(fixtures.folder / "sweep.log")
+    code, noise = printed.get("trim_code", []), printed.get("transistor_noise_uvrms", [])
     if len(code) != 1 or len(noise) != 1:
         raise BenchError("the whole-circuit log lacks its trim code or noise figure")
-    return temps, np.array(data["v(vi)"]), np.array(data["v(vim)"]), int(float(code[0])), float(noise[0])
+    return temps, vi, vim, int(code[0]), noise[0]
 
 
 def build(fixtures, corner_temp):
@@ -353,8 +313,8 @@ def main():
         "vim_error_mv": float(vim_error.max()),
         "model_trim_code": code,
         "transistor_trim_code": transistor_code,
-        "model_vi_tempco_ppm": cbm.box_tempco_ppm(TEMPS, model_vi),
-        "transistor_vi_tempco_ppm": cbm.box_tempco_ppm(TEMPS, vi),
+        "model_vi_tempco_ppm": box_tempco_ppm(TEMPS, model_vi),
+        "transistor_vi_tempco_ppm": box_tempco_ppm(TEMPS, vi),
         "model_vi_25c_v": float(model_vi[np.argmin(np.abs(TEMPS - 25))]),
         "transistor_vi_25c_v": float(vi[np.argmin(np.abs(TEMPS - 25))]),
         "model_offset_gain": gain,

@@ -196,12 +196,6 @@ class Reference:
         return int(min(max(round(ideal), 0), self.string.taps - 1))
 
 
-def box_tempco_ppm(temps_c, values):
-    temps_c, values = np.asarray(temps_c, dtype=float), np.asarray(values, dtype=float)
-    nominal = values[np.argmin(np.abs(temps_c - NOMINAL_C))]
-    return float(np.ptp(values) / (nominal * np.ptp(temps_c)) * 1e6)
-
-
 # Noise
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

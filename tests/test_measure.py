@@ -246,3 +246,11 @@ def test_command_line_startup_prints_the_restart(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode != 0
     assert "restart" in done.stderr
+
+
+def test_columns_come_in_the_order_asked(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text(" frequency mag(v(vi)) mag(v(vdd))\n 1 0.001 1\n 10 0.002 1\n")
+    assert measure.read_columns(table, ["mag(v(vdd))", "frequency"]) == [[1.0, 1.0], [1.0, 10.0]]
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(table, ["frequency", "mag(v(vim))"])

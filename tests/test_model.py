@@ -9,8 +9,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import ctia_bias_model as cbm  # noqa: E402
+import measure  # noqa: E402
 
 K = cbm.BOLTZMANN_EV
 
@@ -159,7 +161,7 @@ def test_code_outside_the_string_fails():
 def test_box_tempco_of_a_known_line():
     temps = np.arange(-40, 86, 5.0)
     values = 0.5 * (1 + 20e-6 * (temps - 27))
-    assert cbm.box_tempco_ppm(temps, values) == pytest.approx(20.0, rel=1e-3)
+    assert measure.box_tempco_ppm(temps, values) == pytest.approx(20.0, rel=1e-3)
 
 
 def test_white_noise_integral():

@@ -10,8 +10,10 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import bench  # noqa: E402
+from measure import read_table  # noqa: E402
 
 
 # parents
@@ -59,7 +61,7 @@ def test_following_source_reproduces_a_quadratic():
 
 # closed-loop noise transfer
 def test_noise_transfer_of_a_known_loop():
-    data = bench.read_table(CASES / "model_top.txt")
+    data = read_table(CASES / "model_top.txt")
     transfer = bench.noise_transfer({name: np.array(values) for name, values in data.items()})
     # amp / sense = -9900 at 1 Hz, so the tap moves 0.5 x 9900 / 100 = 49.5 a volt
     assert transfer[0] == pytest.approx(49.5)
@@ -73,6 +75,7 @@ class Folder(bench.Fixtures):
         self.log = log
 
     def run(self, name, **extra):
+        (self.folder / f"{name}.log").write_text(self.log)
         return self.log
 
 

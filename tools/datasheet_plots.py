@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import MeasureError, printed_values, read_table  # noqa: E402
+from measure import MeasureError, printed_values, read_columns  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -49,13 +49,9 @@ def run_folder(spec, bench, corner):
 def columns(path, names):
     """The named columns of a wrdata table, each as a list."""
     try:
-        table = read_table(path)
+        return read_columns(path, names)
     except MeasureError as error:
         raise DatasheetError(str(error)) from None
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise DatasheetError(f"{path} lacks the column {', '.join(missing)} (has {', '.join(table)})")
-    return [table[name] for name in names]
 
 
 def read_psrr(path):

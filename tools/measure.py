@@ -37,6 +37,15 @@ def read_table(path):
     return columns
 
 
+def read_columns(path, names):
+    """The named columns of a wrdata file, in the order asked, each as a list."""
+    table = read_table(path)
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"{path} lacks the column {', '.join(missing)} (has {', '.join(table)})")
+    return [table[name] for name in names]
+
+
 def box_tempco_ppm(temperatures, values, nominal_temperature=27.0):
     """Box-method temperature coefficient: the spread of the output over the span, against its nominal value."""
     if len(temperatures) != len(values) or len(values) < 3:
