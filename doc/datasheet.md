@@ -62,7 +62,7 @@ Trim each die once at 27 C, with the pins held as in normal operation, by measur
 2. Measure V_i at the code found and at the code above it, and keep the one nearer 0.500 V.
 3. Burn or store the code and apply it to trim0 to trim4.
 
-The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. Before trim, V_i at code 16 is 0.5004 V at tt. The trimmed code is 16 at tt and ff_hot and 15 at ss_cold. Over 30 mismatch samples at tt the code ranged from 9 to 21.
+The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. In the `make test` run of the electrical characteristics below (schematic with extracted core), V_i at code 16 was 0.5004 V at tt before trim, the trim search chose code 16 at tt and ff_hot and 15 at ss_cold, and the selftest bench's 30 mismatch samples at tt chose codes from 9 to 21.
 
 ## Self-test
 
