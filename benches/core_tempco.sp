@@ -25,7 +25,7 @@ ctrim2 trim2 0 10p
 ctrim3 trim3 0 10p
 ctrim4 trim4 0 10p
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vtap vbp bandgap
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vtap vbp ready bandgap
 
 * input capacitors of the two buffers on the tap
 xcin_vi vtap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

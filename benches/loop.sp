@@ -16,7 +16,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * bandgap, probe between the op-amp output and the gate line
-xbg vdd 0 trim0 trim1 trim2 trim3 trim4 vtap vbp amp bandgap_loop
+xbg vdd 0 trim0 trim1 trim2 trim3 trim4 vtap vbp amp ready bandgap_loop
 vprobe_bg vbp amp dc 0 ac {inject_v*(loop==0)}
 iprobe_bg 0 vbp dc 0 ac {inject_i*(loop==0)}
 

@@ -8,7 +8,7 @@
 
 * The loop amplifier's output is a port of its own, so that a testbench can
 * break the loop with a probe. The bandgap cell below closes the loop.
-.subckt bandgap_loop vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp amp
+.subckt bandgap_loop vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp amp ready
 
 * mirror legs
 xm1 a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 240 um2, 0.36% current sigma at gm/ID 9.4, 2.2 uA a leg
@@ -18,7 +18,7 @@ xm3 t31 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.5
 * core, loop amplifier and start-up
 xcore a b ta tb vss bandgap_core
 xamp tb ta amp o1 vdd vss bandgap_opamp
-xstart vbp a o1 vdd vss bandgap_startup
+xstart vbp a o1 ready vdd vss bandgap_startup
 
 * gate-line and string-top filters
 xcg vdd vbp sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF: holds the mirror Vgs against vdd ripple above the loop crossover
@@ -38,6 +38,6 @@ cw_vbp vbp vss 10f
 
 .ends bandgap_loop
 
-.subckt bandgap vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp
-xloop vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp vbp bandgap_loop
+.subckt bandgap vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp ready
+xloop vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp vbp ready bandgap_loop
 .ends bandgap

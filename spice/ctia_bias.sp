@@ -9,7 +9,7 @@
 .subckt ctia_bias vdd vss vi vim trim0 trim1 trim2 trim3 trim4 test_pad vth_hi vth_lo clk rst_n st_start st_done st_pass
 
 * reference and output buffers
-xbg vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp bandgap
+xbg vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp ready bandgap
 xbuf_vi vtap vi vbp vdd vss buffer
 xbuf_vim vtap vim vbp vdd vss buffer
 

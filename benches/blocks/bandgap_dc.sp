@@ -13,7 +13,7 @@ vcode code 0 {vdd}
 rcode code trim4 1k
 ccode trim4 0 10p
 
-xdut vdd 0 0 0 0 0 trim4 vtap vbp bandgap
+xdut vdd 0 0 0 0 0 trim4 vtap vbp ready bandgap
 
 * two buffer inputs on the tap
 cload vtap 0 10p

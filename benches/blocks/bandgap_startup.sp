@@ -12,7 +12,7 @@ cdec vdd 0 100p
 rcode vdd trim4 1k
 ccode trim4 0 10p
 
-xdut vdd 0 0 0 0 0 trim4 vtap vbp bandgap
+xdut vdd 0 0 0 0 0 trim4 vtap vbp ready bandgap
 
 * two buffer inputs on the tap
 cload vtap 0 10p

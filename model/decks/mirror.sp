@@ -6,7 +6,7 @@
 vsupply vdd 0 {vdd}
 
 * code 16 on the trim pins
-xloop vdd 0 0 0 0 0 vdd vtap vbp amp bandgap_loop
+xloop vdd 0 0 0 0 0 vdd vtap vbp amp ready bandgap_loop
 
 * The servo moves the gate line until the tap reads the model's V(t16) at each temperature, so
 * the mirror carries the branch current whatever state the open loop would take. Each target

@@ -6,7 +6,7 @@
 vsupply vdd 0 {vdd}
 
 * code 16 on the trim pins, the gate line at its working level
-xloop vdd 0 0 0 0 0 vdd vtap vbp amp bandgap_loop
+xloop vdd 0 0 0 0 0 vdd vtap vbp amp ready bandgap_loop
 vbp vbp 0 dc @GATE@ ac 1
 @NODESET@
 
