@@ -111,24 +111,29 @@ module selftest_sequencer (
   end
 
   // Register the outputs so that the mux and the enable never glitch
-  // sample gates the comparator clock to the sampled cycles, so that no decision
-  // kicks the pad while it settles.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en      <= 1'b0;
-      sample  <= 1'b0;
       sel_vi  <= 1'b0;
       sel_vim <= 1'b0;
       st_done <= 1'b0;
       st_pass <= 1'b0;
     end else begin
       en      <= state_next != Idle && state_next != Done;
-      sample  <= state_next == SampleVi || state_next == SampleVim;
       sel_vi  <= state_next == SettleVi || state_next == SampleVi;
       sel_vim <= state_next == SettleVim || state_next == SampleVim;
       st_done <= state_next == Done;
       st_pass <= state_next == Done && !fail_vi_next && !fail_vim_next;
     end
+  end
+
+  // Gate the comparator clock to the sampled cycles
+  // sample changes on the falling edge, while clk is low, so that clk AND sample carries only
+  // whole pulses. It looks one edge ahead: it rises before the first sampled cycle and falls
+  // after the last one.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) sample <= 1'b0;
+    else        sample <= state_next == SampleVi || state_next == SampleVim;
   end
 
 endmodule

@@ -254,3 +254,65 @@ def test_columns_come_in_the_order_asked(tmp_path):
     assert measure.read_columns(table, ["mag(v(vdd))", "frequency"]) == [[1.0, 1.0], [1.0, 10.0]]
     with pytest.raises(measure.MeasureError):
         measure.read_columns(table, ["frequency", "mag(v(vim))"])
+
+
+# comparator clock pulses
+
+def clock_wave(pulses, runt_at=None, runt_level=0.3, supply=1.8, period=1.0, steps=20):
+    """A gated clock with whole pulses in the given periods and a runt after one of them."""
+    times, values = [], []
+    for k in range(max(pulses + [runt_at or 0]) + 2):
+        for n in range(steps):
+            times.append(k * period + n * period / steps)
+            high = k in pulses and 2 <= n < steps // 2
+            runt = k == runt_at and 3 * steps // 4 <= n < 3 * steps // 4 + 2
+            values.append(supply if high else runt_level * supply if runt else 0.0)
+    return times, values, [supply] * len(times)
+
+
+def test_clock_pulses_counts_whole_pulses():
+    count, smallest = measure.clock_pulses(*clock_wave([3, 4, 5, 6, 30, 31, 32, 33]))
+    assert count == 8
+    assert smallest == pytest.approx(1.0)
+
+
+def test_clock_pulses_counts_a_runt_first_or_last():
+    late = measure.clock_pulses(*clock_wave([3, 4, 5, 6], runt_at=6))
+    early = measure.clock_pulses(*clock_wave([3, 4, 5, 6], runt_at=2))
+    assert late == (5, pytest.approx(0.3))
+    assert early == (5, pytest.approx(0.3))
+
+
+def test_clock_pulses_scales_with_the_supply():
+    times, values, _ = clock_wave([3, 4])
+    count, smallest = measure.clock_pulses(times, values, [3.6] * len(times))
+    assert count == 2
+    assert smallest == pytest.approx(0.5)
+
+
+def test_clock_pulses_refuses_bad_data():
+    times, values, supplies = clock_wave([3])
+    with pytest.raises(measure.MeasureError):
+        measure.clock_pulses(times, values[:-1], supplies)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_pulses(list(reversed(times)), values, supplies)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_pulses(times, values, [0.0] * len(times))
+    with pytest.raises(measure.MeasureError):
+        measure.clock_pulses(times[:5], [1.8] * 5, supplies[:5])
+
+
+def test_command_line_pulses(tmp_path):
+    times, values, supplies = clock_wave([3, 4, 5, 6], runt_at=6)
+    lines = [" time v(xdut.cmp_clk) v(vdd)"] + [f" {t:.6e} {v:.6e} {s:.6e}" for t, v, s in zip(times, values, supplies)]
+    (tmp_path / "clock.txt").write_text("\n".join(lines) + "\n")
+    tool = str(CASES.parents[1] / "tools" / "measure.py")
+    done = subprocess.run([sys.executable, tool, "pulses", "clock.txt", "v(xdut.cmp_clk)"],
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(printed["clock_pulses"]) == 5
+    assert float(printed["clock_pulse_min_peak"]) == pytest.approx(0.3)
+    missing = subprocess.run([sys.executable, tool, "pulses", "clock.txt", "v(clk)"],
+                             env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert missing.returncode != 0

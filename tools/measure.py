@@ -201,6 +201,31 @@ def restart_error_pct(values):
     return settling_error_pct(reference[0], [early[0], late[0]])
 
 
+def clock_pulses(times, values, supplies, fraction=0.1):
+    """(number of pulses, smallest pulse peak over the supply) of a logic signal.
+
+    A pulse is a run of points above the given fraction of the supply, so a runt that never
+    reaches the logic threshold still counts.
+    """
+    if not len(times) == len(values) == len(supplies) or len(times) < 2:
+        raise MeasureError("pulses need two or more matched points")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("times must rise")
+    if min(supplies) <= 0:
+        raise MeasureError("the supply must be positive")
+    peaks, peak = [], None
+    for value, supply in zip(values, supplies):
+        level = value / supply
+        if level > fraction:
+            peak = level if peak is None else max(peak, level)
+        elif peak is not None:
+            peaks.append(peak)
+            peak = None
+    if peak is not None:
+        raise MeasureError("the signal ends inside a pulse")
+    return len(peaks), min(peaks, default=0.0)
+
+
 def main(argv):
     """Print 'name = value' lines for a bench's post script; files are read from $SIGNOFF_DIR."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -225,8 +250,13 @@ def main(argv):
             for error in startup_errors(values, output):
                 print(f"{output}_error_pct = {error:.6g}")
         print(f"restart_error_pct = {restart_error_pct(values):.6g}")
+    elif argv[:1] == ["pulses"] and len(argv) == 3:
+        count, smallest = clock_pulses(*read_columns(folder / argv[1], ["time", argv[2], "v(vdd)"]))
+        print(f"clock_pulses = {count}")
+        print(f"clock_pulse_min_peak = {smallest:.4g}")
     else:
-        raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG")
+        raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG"
+                           " | pulses FILE SIGNAL")
 
 
 if __name__ == "__main__":

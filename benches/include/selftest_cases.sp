@@ -93,6 +93,9 @@ while case lt case_count
     let after_at = en_off + 10u
     meas tran vi_after find v(vi) at=$&after_at
     let vi_after_shift_mv = abs(vi_after - vi_before) * 1000
+    set wr_singlescale
+    set wr_vecnames
+    wrdata cmp_clk.txt v(xdut.cmp_clk) v(vdd)
     echo "vi_before_v = $&vi_before_v"
     echo "vi_sample_shift_mv = $&vi_sample_shift_mv"
     echo "vi_after_shift_mv = $&vi_after_shift_mv"

@@ -102,12 +102,21 @@ module selftest_sequencer_tb;
     end
   endtask
 
+  // sample changes on the falling edge and looks one edge ahead, so while clk is low it tells
+  // whether the step after the next rising edge is sampled
+  function automatic bit sample_expected();
+    bit next_start;
+    if (clk === 1'b1) return busy && is_sampled(step);
+    next_start = start_history[1] && !start_history[2];
+    return !next_start && busy && step + 1 < TestCycles && is_sampled(step + 1);
+  endfunction
+
   // Outputs the model expects, in the order en, sample, sel_vi, sel_vim, st_done, st_pass
   function automatic logic [5:0] expected_outputs();
     logic closed;
     closed = busy && !is_open(step);
     return {busy,
-            busy && is_sampled(step),
+            sample_expected(),
             closed && phase_of(step) == 0,
             closed && phase_of(step) == 1,
             done,
@@ -143,12 +152,13 @@ module selftest_sequencer_tb;
   endtask
 
   // Clock
+  // Each check waits 1 ns after the falling edge, for the flip-flop that it clocks.
   task automatic tick();
     #(Period / 2) clk = 1'b1;
     model_edge();
     cycles++;
     #(Period / 2) clk = 1'b0;
-    check();
+    #1 check();
   endtask
 
   // Hold clk high for several periods in one cycle
@@ -162,7 +172,7 @@ module selftest_sequencer_tb;
     end
     hi_flag = 1'b0;
     #(Period / 2) clk = 1'b0;
-    check();
+    #1 check();
   endtask
 
   task automatic run(int count);
@@ -371,7 +381,7 @@ module selftest_sequencer_tb;
     #(Period / 4);
     reset_now();
     #(Period / 4 - 1) clk = 1'b0;
-    check();
+    #1 check();
     run(2);
     release_reset();
     run(4);
