@@ -316,3 +316,31 @@ def test_command_line_pulses(tmp_path):
     missing = subprocess.run([sys.executable, tool, "pulses", "clock.txt", "v(clk)"],
                              env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert missing.returncode != 0
+
+
+# settling time
+
+def test_settling_time_of_a_known_exponential():
+    tau = 2e-6
+    times = [k * 1e-8 for k in range(5001)]
+    rising = [0.5 * (1 - math.exp(-t / tau)) for t in times]
+    assert measure.settling_time(times, rising, 0.5, 1e-3) == pytest.approx(tau * math.log(1000), rel=1e-3)
+    assert measure.settling_time(times, rising, 0.5, 1e-2) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settling_time_takes_the_last_excursion_in_either_order():
+    times = [float(k) for k in range(10)]
+    early = [0.6, 0.5, 0.5, 0.5, 0.5, 0.45, 0.5, 0.5, 0.5, 0.5]
+    late = [0.45, 0.5, 0.5, 0.5, 0.5, 0.6, 0.5, 0.5, 0.5, 0.5]
+    assert measure.settling_time(times, early, 0.5, 0.01) == pytest.approx(5.9)
+    assert measure.settling_time(times, late, 0.5, 0.01) == pytest.approx(5.95)
+
+
+def test_settling_time_refuses_a_signal_that_never_settles():
+    times = [float(k) for k in range(5)]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, [0.0, 0.1, 0.2, 0.3, 0.4], 0.5, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, [0.5] * 4, 0.5, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, [0.5] * 5, 0.0, 1e-3)

@@ -201,6 +201,28 @@ def restart_error_pct(values):
     return settling_error_pct(reference[0], [early[0], late[0]])
 
 
+def settling_time(times, values, reference, fraction):
+    """First time after which every value stays within the fraction of the reference."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("a settling time needs two or more matched points")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("times must rise")
+    if reference == 0 or not math.isfinite(reference) or fraction <= 0:
+        raise MeasureError("the reference is zero or not finite, or the band is empty")
+    band = abs(reference) * fraction
+    outside = [k for k, value in enumerate(values) if abs(value - reference) > band]
+    if not outside:
+        return times[0]
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasureError("the values never settle inside the band")
+    # interpolate the crossing into the band after the last point outside it
+    t0, t1 = times[last], times[last + 1]
+    e0, e1 = abs(values[last] - reference), abs(values[last + 1] - reference)
+    share = (e0 - band) / (e0 - e1) if e0 != e1 else 0.0
+    return t0 + share * (t1 - t0)
+
+
 def clock_pulses(times, values, supplies, fraction=0.1):
     """(number of pulses, smallest pulse peak over the supply) of a logic signal.
 
