@@ -1,5 +1,6 @@
 * Loop stability of the bandgap and of both output buffers
 .include ../spice/bandgap.sp
+.include ../spice/tap_filter.sp
 .include ../spice/buffer.sp
 .include ../spice/output_mux.sp
 .include ../spice/preamp.sp
@@ -20,11 +21,14 @@ xbg vdd 0 trim0 trim1 trim2 trim3 trim4 vtap vbp amp ready bandgap_loop
 vprobe_bg vbp amp dc 0 ac {inject_v*(loop==0)}
 iprobe_bg 0 vbp dc 0 ac {inject_i*(loop==0)}
 
+* tap filter, released, as the buffers see it in use
+xfilter vtap filtered ready vbp vdd 0 tap_filter
+
 * buffers, probe between each output and its inverting input
-xbuf_vi vtap inn_vi vi vbp vdd 0 buffer_opamp
+xbuf_vi filtered inn_vi vi vbp vdd 0 buffer_opamp
 vprobe_vi inn_vi vi dc 0 ac {inject_v*(loop==1)}
 iprobe_vi 0 inn_vi dc 0 ac {inject_i*(loop==1)}
-xbuf_vim vtap inn_vim vim vbp vdd 0 buffer_opamp
+xbuf_vim filtered inn_vim vim vbp vdd 0 buffer_opamp
 vprobe_vim inn_vim vim dc 0 ac {inject_v*(loop==2)}
 iprobe_vim 0 inn_vim dc 0 ac {inject_i*(loop==2)}
 

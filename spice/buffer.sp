@@ -6,35 +6,46 @@
 
 * bias from the bandgap gate line
 xmb1 nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; half a mirror leg, 1.1 uA, light gate load on vbp
-xmb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode, gm/ID 13
-xmb3 pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1:1 into the local PMOS line
+xmb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; diode, long, so that its noise current is low
+xmb3 pb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1:1 into the local PMOS line
 xmb4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; local unit, gm/ID 12 at 1.1 uA
 
+* filter the local PMOS line
+* The bias branch's noise reaches V_i through the tail and the output stage, 14 times over in
+* the output stage, so the gates of both see it through a pole near 100 kHz. A slower pole
+* lets the tail switch on after the tap has settled, and the pair's gates then kick the tap.
+xrpb pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=250  ; 250 kOhm
+xcpb pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF to vdd, so that the gates still follow the supply
+
 * input pair with mirror load
-xmt tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; one unit, Vsd 0.43 V at ss_cold with 0.53 V in
+xmt tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2  ; two units, 2.2 uA, Vsd 0.40 V at ss_cold with 0.53 V in
 xm1 x inn tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 1200 um2 for 0.4 mV pair sigma (lvt AVt 11 mV um), lvt for ss_cold headroom
 xm2 y inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xm1
-xm3 x x vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 400 um2, gm/ID 19 like the pair, offset share near 0.2 mV
-xm4 y x vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; matched to xm3
+xm3 x x sx vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 400 um2 at 5.5 mV um, lvt so that x stays 0.22 V below the tail at ff_hot
+xm4 y x sy vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; matched to xm3
+xrs3_1 sx rs3_1 vss sky130_fd_pr__res_high_po w=1.41 l=115  ; 3 x 26.8 kOhm, degenerates the loads to about a third of their noise power
+xrs3_2 rs3_1 rs3_2 vss sky130_fd_pr__res_high_po w=1.41 l=115
+xrs3_3 rs3_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=115
+xrs4_1 sy rs4_1 vss sky130_fd_pr__res_high_po w=1.41 l=115  ; matched to xrs3, 0.1% sigma
+xrs4_2 rs4_1 rs4_2 vss sky130_fd_pr__res_high_po w=1.41 l=115
+xrs4_3 rs4_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=115
 
 * second stage
-xm6 out y vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; Vgs equal to the load's at tt, no systematic offset
-xm7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=14  ; 14 units, 15.7 uA, gm/ID 12
+xm6 out y vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; wide for gm, y 36 mV below x at tt, systematic offset -0.12 to -0.21 mV
+xm7 out pbf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=14  ; 14 units, 15.7 uA, gm/ID 12
 
 * Miller compensation with nulling resistor
-xrz y nz vss sky130_fd_pr__res_high_po w=0.69 l=100  ; 48 kOhm, zero about three times the crossover
-xcc nz out sky130_fd_pr__cap_mim_m3_1 w=44 l=44  ; 3.9 pF, crossover near 300 kHz
-
-* The pair's gate couples the tail into a high-impedance tap, which costs up
-* to 30 degrees of margin when that pole nears the crossover. The input
-* capacitor holds the input pole well below it for any tap impedance.
-xcin inp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF
+xrz y nz vss sky130_fd_pr__res_high_po w=0.69 l=25  ; 12.4 kOhm, zero near 0.8 MHz, five times the crossover
+xcc nz out sky130_fd_pr__cap_mim_m3_1 w=88 l=88  ; 15.5 pF, crossover near 160 kHz, large so that the first stage integrates little noise
 
 * wire load
 cw_nb nb vss 5f
 cw_pb pb vss 5f
+cw_pbf pbf vss 5f
 cw_tail tail vss 5f
 cw_x x vss 5f
+cw_sx sx vss 2f
+cw_sy sy vss 2f
 cw_y y vss 5f
 cw_nz nz vss 5f
 

@@ -1,6 +1,7 @@
 * CTIA bias reference
 
 .include bandgap.sp
+.include tap_filter.sp
 .include buffer.sp
 .include output_mux.sp
 .include preamp.sp
@@ -8,10 +9,11 @@
 
 .subckt ctia_bias vdd vss vi vim trim0 trim1 trim2 trim3 trim4 test_pad vth_hi vth_lo clk rst_n st_start st_done st_pass
 
-* reference and output buffers
+* reference, tap filter and output buffers
 xbg vdd vss trim0 trim1 trim2 trim3 trim4 vtap vbp ready bandgap
-xbuf_vi vtap vi vbp vdd vss buffer
-xbuf_vim vtap vim vbp vdd vss buffer
+xfilter vtap filtered ready vbp vdd vss tap_filter
+xbuf_vi filtered vi vbp vdd vss buffer
+xbuf_vim filtered vim vbp vdd vss buffer
 
 * test mux onto the pad
 xmux vi vim sel_vi sel_vi_b sel_vim sel_vim_b test_pad vdd vss output_mux
@@ -54,7 +56,9 @@ xinv_sample_b sample_bridge vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_1
 xinv_sample sample_b vss vss vdd vdd sample sky130_fd_sc_hd__inv_1
 
 * wire load
-cw_vtap vtap vss 20f
+cw_vtap vtap vss 10f
+cw_filtered filtered vss 20f
+cw_ready ready vss 10f
 cw_vbp vbp vss 50f
 cw_en en vss 10f
 cw_cmp_clk cmp_clk vss 10f
