@@ -21,17 +21,13 @@ xcpb pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF to vdd, so that the ga
 xmt tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2  ; two units, 2.2 uA, Vsd 0.40 V at ss_cold with 0.53 V in
 xm1 x inn tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 1200 um2 for 0.4 mV pair sigma (lvt AVt 11 mV um), lvt for ss_cold headroom
 xm2 y inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xm1
-xm3 x x sx vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 400 um2 at 5.5 mV um, lvt so that x stays 0.22 V below the tail at ff_hot
-xm4 y x sy vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; matched to xm3
-xrs3_1 sx rs3_1 vss sky130_fd_pr__res_high_po w=1.41 l=115  ; 3 x 26.8 kOhm, degenerates the loads to about a third of their noise power
-xrs3_2 rs3_1 rs3_2 vss sky130_fd_pr__res_high_po w=1.41 l=115
-xrs3_3 rs3_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=115
-xrs4_1 sy rs4_1 vss sky130_fd_pr__res_high_po w=1.41 l=115  ; matched to xrs3, 0.1% sigma
-xrs4_2 rs4_1 rs4_2 vss sky130_fd_pr__res_high_po w=1.41 l=115
-xrs4_3 rs4_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=115
+xm3 x x sx vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 800 um2 at 5.5 mV um; lvt, so that x stays 0.2 V below the tail where fast PMOS meets slow NMOS at 85 C
+xm4 y x sy vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to xm3
+xrs3 sx vss vss sky130_fd_pr__res_high_po w=1.41 l=115  ; 26.8 kOhm, degenerates the loads for less noise at 30 mV of headroom
+xrs4 sy vss vss sky130_fd_pr__res_high_po w=1.41 l=115  ; matched to xrs3, 0.16% sigma
 
 * second stage
-xm6 out y vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; wide for gm, y 36 mV below x at tt, systematic offset -0.12 to -0.21 mV
+xm6 out y vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; lvt like the loads, so that y tracks x within 40 mV; wide for gm
 xm7 out pbf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=14  ; 14 units, 15.7 uA, gm/ID 12
 
 * Miller compensation with nulling resistor
