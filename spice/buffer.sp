@@ -23,8 +23,11 @@ xm1 x inn tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 
 xm2 y inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xm1
 xm3 x x sx vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 800 um2 at 5.5 mV um; lvt, so that x stays 0.2 V below the tail where fast PMOS meets slow NMOS at 85 C
 xm4 y x sy vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; matched to xm3
-xrs3 sx vss vss sky130_fd_pr__res_high_po w=1.41 l=115  ; 26.8 kOhm, degenerates the loads for less noise at 30 mV of headroom
-xrs4 sy vss vss sky130_fd_pr__res_high_po w=1.41 l=115  ; matched to xrs3, 0.16% sigma
+* The wide resistors also give sx and sy tens of fF of body capacitance. A narrow one leaves
+* too little beside the loads' source charge, and the start-up transient then rings
+* point to point on these nodes and stalls.
+xrs3 sx vss vss sky130_fd_pr__res_high_po w=2.85 l=235  ; 27 kOhm, degenerates the loads for less noise at 30 mV of headroom
+xrs4 sy vss vss sky130_fd_pr__res_high_po w=2.85 l=235  ; matched to xrs3, 0.08% sigma
 
 * second stage
 xm6 out y vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; lvt like the loads, so that y tracks x within 40 mV; wide for gm
