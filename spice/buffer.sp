@@ -18,6 +18,8 @@ xrpb pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=250  ; 250 kOhm
 xcpb pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF to vdd, so that the gates still follow the supply
 
 * input pair with mirror load
+* The pair's gates couple the tail into the input node. The tap filter's capacitor holds that
+* pole well below the crossover, so the input must always see a capacitive source.
 xmt tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2  ; two units, 2.2 uA, Vsd 0.40 V at ss_cold with 0.53 V in
 xm1 x inn tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 1200 um2 for 0.4 mV pair sigma (lvt AVt 11 mV um), lvt for ss_cold headroom
 xm2 y inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=10 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xm1
