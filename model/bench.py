@@ -206,6 +206,36 @@ def buffer_offsets(fixtures, taps, vbp):
     return temperature_table(fixtures, "buffer.txt", ["offset"])[0], spectrum(fixtures, "buffer_noise.txt")
 
 
+def filter_corner(frequencies, response):
+    """The -3 dB frequency of a low-pass response, interpolated over log frequency."""
+    frequencies, power = np.asarray(frequencies, dtype=float), np.asarray(response, dtype=float) ** 2
+    if abs(power[0] - 1) > 0.02:
+        raise BenchError(f"the filter passes {power[0] ** 0.5:.3f} of the tap at {frequencies[0]:g} Hz, not 1")
+    below = np.nonzero(power < 0.5)[0]
+    if below.size == 0:
+        raise BenchError("the filter's response never falls by 3 dB in the sweep")
+    k = below[0]
+    share = (power[k - 1] - 0.5) / (power[k - 1] - power[k])
+    return float(np.exp(np.log(frequencies[k - 1]) + share * np.log(frequencies[k] / frequencies[k - 1])))
+
+
+def filter_resistance(frequencies, psd, corner_hz, temp_c):
+    """The resistance whose thermal noise gives the filter's white level below a tenth of its corner."""
+    white = np.asarray(psd, dtype=float)[np.asarray(frequencies, dtype=float) < corner_hz / 10]
+    if white.size < 5:
+        raise BenchError("too few noise points below the filter's corner")
+    return float(np.median(white)) / (4 * cbm.BOLTZMANN * (temp_c + cbm.KELVIN))
+
+
+def fit_filter(fixtures, tap, gate, temp):
+    """Corner and resistance of the tap filter at the corner's temperature."""
+    fixtures.run("filter", **{"@TAP@": f"{tap:.6f}", "@GATE@": f"{gate:.6f}"})
+    frequency, response = read_columns(fixtures.folder / "filter.txt", ["frequency", "response"])
+    corner = filter_corner(frequency, response)
+    noise_frequency, psd = spectrum(fixtures, "filter_noise.txt")
+    return corner, filter_resistance(noise_frequency, psd, corner, temp)
+
+
 def noise_transfer(columns):
     """Op-amp input noise to the tap in the closed loop, from the loop broken at the gate line:
     (amp / sense) tap / (1 - amp), each per volt on the gate line."""
@@ -250,27 +280,33 @@ def build(fixtures, corner_temp):
     buffers, buffer_noise = buffer_offsets(fixtures, taps, vbp)
     buffer_at = cbm.interpolator(TEMPS, buffers)
     reference = cbm.Reference(core, string, opamp_at, buffer_at, buffer_at, mirror_at)
-    transfer = loop_transfer(fixtures, core, float(np.interp(corner_temp, TEMPS, vbp)), corner_temp)
+    gate = float(np.interp(corner_temp, TEMPS, vbp))
+    transfer = loop_transfer(fixtures, core, gate, corner_temp)
+    corner, resistance = fit_filter(fixtures, float(np.interp(corner_temp, TEMPS, taps)), gate, corner_temp)
     parameters = {
         "pnp": vars(core.pnp), "r2a": vars(core.r2a), "r2b": vars(core.r2b), "r1": vars(core.r1),
         "units": core.units, "ka": core.ka, "kb": core.kb,
         "bottom": vars(string.bottom), "segment": vars(string.segment),
         "temps": TEMPS.tolist(), "opamp_offset": opamp.tolist(), "buffer_offset": buffers.tolist(),
         "gate_line": vbp.tolist(), "top_ratio": top_ratio.tolist(), "b_ratio": b_ratio.tolist(),
-        "string_linearity": linearity, **fits,
+        "string_linearity": linearity, "filter_corner_hz": corner, "filter_ohms": resistance, **fits,
     }
-    return reference, parameters, (opamp_noise, buffer_noise, transfer)
+    return reference, parameters, (opamp_noise, buffer_noise, transfer, (corner, resistance))
 
 
 def output_noise(reference, code, temp, spectra):
     """V_i noise density squared: the core's and the op-amp's input noise through the closed
-    loop to the tap, scaled from code 16 to the trimmed code, plus one buffer's own noise."""
-    (frequencies, opamp_psd), (buffer_frequencies, buffer_psd), (loop_frequencies, transfer) = spectra
+    loop to the tap, scaled from code 16 to the trimmed code and through the tap filter, plus
+    the filter resistor's own noise and one buffer's own noise."""
+    (frequencies, opamp_psd), (buffer_frequencies, buffer_psd), (loop_frequencies, transfer), filter_fit = spectra
     if not (np.allclose(frequencies, buffer_frequencies) and np.allclose(frequencies, loop_frequencies)):
         raise BenchError("the noise spectra and the loop are on different frequencies")
+    corner, resistance = filter_fit
     scale = reference.string.resistance(code, temp) / reference.string.resistance(16, temp)
     core_psd = cbm.core_input_noise(reference.core, reference.core.branch_current(temp), temp)
-    density = (transfer * scale) ** 2 * (opamp_psd + core_psd) + buffer_psd
+    tap_psd = (transfer * scale) ** 2 * (opamp_psd + core_psd)
+    density = (tap_psd * cbm.lowpass_power(frequencies, corner)
+               + cbm.filter_noise(frequencies, corner, resistance, temp) + buffer_psd)
     return frequencies, density, float(transfer[0] * scale), core_psd
 
 
@@ -319,6 +355,8 @@ def main():
         "transistor_vi_25c_v": float(vi[np.argmin(np.abs(TEMPS - 25))]),
         "model_offset_gain": gain,
         "model_core_noise_nv": math.sqrt(core_psd) * 1e9,
+        "model_filter_corner_hz": parameters["filter_corner_hz"],
+        "model_filter_mohm": parameters["filter_ohms"] * 1e-6,
         "model_noise_uvrms": model_noise * 1e6,
         "transistor_noise_uvrms": transistor_noise,
         "pnp_fit_mv": parameters["pnp_fit_mv"],

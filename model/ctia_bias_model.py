@@ -227,6 +227,18 @@ def core_input_noise(core, current, temp_c):
     return side_a + side_b
 
 
+def lowpass_power(frequencies, corner_hz):
+    """Power gain of a first-order low-pass."""
+    if corner_hz <= 0:
+        raise ModelError("a low-pass needs a positive corner")
+    return 1 / (1 + (np.asarray(frequencies, dtype=float) / corner_hz) ** 2)
+
+
+def filter_noise(frequencies, corner_hz, resistance, temp_c):
+    """Noise density squared at the output of a first-order RC low-pass, from its resistor."""
+    return 4 * BOLTZMANN * (temp_c + KELVIN) * resistance * lowpass_power(frequencies, corner_hz)
+
+
 def integrate_noise(frequencies, density):
     """RMS of a density in V/rtHz over the given frequencies, trapezoidal in power."""
     frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)

@@ -179,3 +179,20 @@ def test_interpolator_refuses_to_extrapolate():
     assert at(22.5) == pytest.approx(1.5)
     with pytest.raises(cbm.ModelError):
         at(90.0)
+
+
+def test_lowpass_power_at_and_above_its_corner():
+    power = cbm.lowpass_power([0.0, 700.0, 7000.0], 700.0)
+    assert power == pytest.approx([1.0, 0.5, 1 / 101])
+    with pytest.raises(cbm.ModelError):
+        cbm.lowpass_power([1.0], 0.0)
+
+
+def test_filter_noise_is_4ktr_below_the_corner_and_kt_over_c_in_all():
+    resistance, corner = 15e6, 700.0
+    frequencies = np.logspace(-1, 8, 9001)
+    density = cbm.filter_noise(frequencies, corner, resistance, 27.0)
+    kt = cbm.BOLTZMANN * 300.15
+    assert density[0] == pytest.approx(4 * kt * resistance, rel=1e-6)
+    capacitance = 1 / (2 * math.pi * resistance * corner)
+    assert cbm.integrate_noise(frequencies, np.sqrt(density)) == pytest.approx(math.sqrt(kt / capacitance), rel=1e-3)

@@ -100,3 +100,31 @@ def test_sweep_without_its_table_fails(tmp_path):
 def test_core_fit_without_its_tables_fails(tmp_path):
     with pytest.raises(bench.MeasureError):
         bench.fit_core(Folder(tmp_path, ""))
+
+
+# tap filter
+def rc_response(corner, frequencies):
+    return 1 / np.sqrt(1 + (frequencies / corner) ** 2)
+
+
+def test_filter_corner_of_a_known_rc():
+    frequencies = np.logspace(0, 6, 61)
+    assert bench.filter_corner(frequencies, rc_response(700.0, frequencies)) == pytest.approx(700.0, rel=0.01)
+    assert bench.filter_corner(frequencies, rc_response(1400.0, frequencies)) == pytest.approx(1400.0, rel=0.01)
+
+
+def test_filter_corner_refuses_a_closed_bypass_or_no_corner():
+    frequencies = np.logspace(0, 6, 61)
+    with pytest.raises(bench.BenchError):
+        bench.filter_corner(frequencies, 0.5 * rc_response(700.0, frequencies))
+    with pytest.raises(bench.BenchError):
+        bench.filter_corner(frequencies, np.ones(61))
+
+
+def test_filter_resistance_from_its_white_noise():
+    frequencies = np.logspace(0, 6, 61)
+    kt = 1.380649e-23 * (85 + 273.15)
+    psd = 4 * kt * 15e6 * rc_response(700.0, frequencies) ** 2
+    assert bench.filter_resistance(frequencies, psd, 700.0, 85.0) == pytest.approx(15e6, rel=0.01)
+    with pytest.raises(bench.BenchError):
+        bench.filter_resistance(frequencies, psd, 20.0, 85.0)
