@@ -206,6 +206,25 @@ def buffer_offsets(fixtures, taps, vbp):
     return temperature_table(fixtures, "buffer.txt", ["offset"])[0], spectrum(fixtures, "buffer_noise.txt")
 
 
+def flicker_coefficient(frequencies, psd, white, below_hz=10.0):
+    """Density squared at 1 Hz of the 1/f part of a spectrum above its white level, from the
+    points below the given frequency."""
+    frequencies, psd = np.asarray(frequencies, dtype=float), np.asarray(psd, dtype=float)
+    low = frequencies < below_hz
+    if np.count_nonzero(low) < 5:
+        raise BenchError("too few noise points for the 1/f fit")
+    return max(float(np.median((psd[low] - white) * frequencies[low])), 0.0)
+
+
+def core_flicker(fixtures, core, temp):
+    """1/f coefficient of the core's noise at the op-amp's inputs, at its working current."""
+    current = core.branch_current(temp)
+    fixtures.run("core_noise", **{"@CURRENT@": f"{current:.6e}",
+                                  "@CURRENT_B@": f"{current * core.b_ratio(temp):.6e}"})
+    frequencies, psd = spectrum(fixtures, "core_noise.txt")
+    return flicker_coefficient(frequencies, psd, cbm.core_input_noise(core, current, temp))
+
+
 def filter_corner(frequencies, response):
     """The -3 dB frequency of a low-pass response, interpolated over log frequency."""
     frequencies, power = np.asarray(frequencies, dtype=float), np.asarray(response, dtype=float) ** 2
@@ -283,28 +302,29 @@ def build(fixtures, corner_temp):
     gate = float(np.interp(corner_temp, TEMPS, vbp))
     transfer = loop_transfer(fixtures, core, gate, corner_temp)
     corner, resistance = fit_filter(fixtures, float(np.interp(corner_temp, TEMPS, taps)), gate, corner_temp)
+    flicker = core_flicker(fixtures, core, corner_temp)
     parameters = {
         "pnp": vars(core.pnp), "r2a": vars(core.r2a), "r2b": vars(core.r2b), "r1": vars(core.r1),
         "units": core.units, "ka": core.ka, "kb": core.kb,
         "bottom": vars(string.bottom), "segment": vars(string.segment),
         "temps": TEMPS.tolist(), "opamp_offset": opamp.tolist(), "buffer_offset": buffers.tolist(),
         "gate_line": vbp.tolist(), "top_ratio": top_ratio.tolist(), "b_ratio": b_ratio.tolist(),
-        "string_linearity": linearity, "filter_corner_hz": corner, "filter_ohms": resistance, **fits,
+        "string_linearity": linearity, "filter_corner_hz": corner, "filter_ohms": resistance, "core_flicker": flicker, **fits,
     }
-    return reference, parameters, (opamp_noise, buffer_noise, transfer, (corner, resistance))
+    return reference, parameters, (opamp_noise, buffer_noise, transfer, (corner, resistance), flicker)
 
 
 def output_noise(reference, code, temp, spectra):
-    """V_i noise density squared: the core's and the op-amp's input noise through the closed
+    """V_i noise density squared: the core's (with its 1/f part) and the op-amp's input noise through the closed
     loop to the tap, scaled from code 16 to the trimmed code and through the tap filter, plus
     the filter resistor's own noise and one buffer's own noise."""
-    (frequencies, opamp_psd), (buffer_frequencies, buffer_psd), (loop_frequencies, transfer), filter_fit = spectra
+    (frequencies, opamp_psd), (buffer_frequencies, buffer_psd), (loop_frequencies, transfer), filter_fit, flicker = spectra
     if not (np.allclose(frequencies, buffer_frequencies) and np.allclose(frequencies, loop_frequencies)):
         raise BenchError("the noise spectra and the loop are on different frequencies")
     corner, resistance = filter_fit
     scale = reference.string.resistance(code, temp) / reference.string.resistance(16, temp)
     core_psd = cbm.core_input_noise(reference.core, reference.core.branch_current(temp), temp)
-    tap_psd = (transfer * scale) ** 2 * (opamp_psd + core_psd)
+    tap_psd = (transfer * scale) ** 2 * (opamp_psd + core_psd + cbm.flicker_noise(frequencies, flicker))
     density = (tap_psd * cbm.lowpass_power(frequencies, corner)
                + cbm.filter_noise(frequencies, corner, resistance, temp) + buffer_psd)
     return frequencies, density, float(transfer[0] * scale), core_psd

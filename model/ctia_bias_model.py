@@ -227,6 +227,11 @@ def core_input_noise(core, current, temp_c):
     return side_a + side_b
 
 
+def flicker_noise(frequencies, coefficient):
+    """Noise density squared of a 1/f source with the given density squared at 1 Hz."""
+    return coefficient / np.asarray(frequencies, dtype=float)
+
+
 def lowpass_power(frequencies, corner_hz):
     """Power gain of a first-order low-pass."""
     if corner_hz <= 0:

@@ -196,3 +196,7 @@ def test_filter_noise_is_4ktr_below_the_corner_and_kt_over_c_in_all():
     assert density[0] == pytest.approx(4 * kt * resistance, rel=1e-6)
     capacitance = 1 / (2 * math.pi * resistance * corner)
     assert cbm.integrate_noise(frequencies, np.sqrt(density)) == pytest.approx(math.sqrt(kt / capacitance), rel=1e-3)
+
+
+def test_flicker_noise_falls_as_one_over_f():
+    assert cbm.flicker_noise([1.0, 10.0, 100.0], 2e-12) == pytest.approx([2e-12, 2e-13, 2e-14])

@@ -128,3 +128,18 @@ def test_filter_resistance_from_its_white_noise():
     assert bench.filter_resistance(frequencies, psd, 700.0, 85.0) == pytest.approx(15e6, rel=0.01)
     with pytest.raises(bench.BenchError):
         bench.filter_resistance(frequencies, psd, 20.0, 85.0)
+
+
+# core 1/f
+def test_flicker_coefficient_of_a_known_spectrum():
+    frequencies = np.logspace(0, 6, 61)
+    white = 4e-15
+    assert bench.flicker_coefficient(frequencies, white + 3e-13 / frequencies, white) == pytest.approx(3e-13, rel=1e-6)
+    assert bench.flicker_coefficient(frequencies, white + 6e-13 / frequencies, white) == pytest.approx(6e-13, rel=1e-6)
+    assert bench.flicker_coefficient(frequencies, np.full(61, white), white) == pytest.approx(0.0, abs=1e-30)
+
+
+def test_flicker_coefficient_needs_low_frequencies():
+    frequencies = np.logspace(2, 6, 41)
+    with pytest.raises(bench.BenchError):
+        bench.flicker_coefficient(frequencies, 1e-13 / frequencies, 0.0)
