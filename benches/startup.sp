@@ -5,7 +5,8 @@
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * working state, for the reference operating point only
-.nodeset v(xdut.xbg.xloop.a)=0.65 v(xdut.xbg.xloop.b)=0.65 v(xdut.xbg.xloop.ta)=0.33 v(xdut.xbg.xloop.tb)=0.33
+.nodeset v(xdut.xbg.xloop.a)=0.8 v(xdut.xbg.xloop.b)=0.8 v(xdut.xbg.xloop.ta)=0.4 v(xdut.xbg.xloop.tb)=0.4
++ v(xdut.xbg.xloop.xstart.k)=0
 
 * restart stimulus: 50 uA into the gate line for 5 us stops the running core, open otherwise
 * It starts at 305 us, after the last sample of the skewed ramps, which end at 300 us.
@@ -15,9 +16,11 @@ iforce vdd xdut.vbp dc 0 pwl(0 0 305u 0 305.1u 50u 310u 50u 310.1u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vi vim vdd @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
+save vi vim vdd xdut.ready @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id]
 
 * The die as drawn, then skewed both ways by three sigma of mirror and op-amp pair mismatch
 * (0.95 mV on M1, 1.05 mV on the pair). Skew -1 pushes a core with both pnp off towards zero current.
@@ -38,16 +41,19 @@ foreach skew 0 -1 1
   set vi_ref = "$&vi_ref_v"
 
   * power up from nothing, errors in the post script; the nominal die then restarts
+  * No uic here: with uic ngspice takes the .nodeset values above as the initial state, so the
+  * ramp would start from a core already near its working point.
   if $skew = 0
-    tran 1u 450u uic
-    wrdata startup.txt v(vi) v(vim) v(vdd)
+    tran 1u 450u
+    wrdata startup.txt v(vi) v(vim) v(vdd) v(xdut.ready)
   else
-    tran 1u 300u uic
+    tran 1u 300u
   end
   meas tran vi_60_v find v(vi) at=60u
   meas tran vi_300_v find v(vi) at=300u
   meas tran vim_60_v find v(vim) at=60u
   meas tran vim_300_v find v(vim) at=300u
+  meas tran vi_peak_v max v(vi) from=10u to=300u
 
   if $skew = 0
     * sum every branch that the start-up draws from vdd or the gate line, once released
@@ -55,11 +61,16 @@ foreach skew 0 -1 1
     * microvolt residue as tenths of a nA.
     meas tran copy_leg find @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] at=300u
     meas tran comparator_tail find @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id] at=300u
-    meas tran kick_enable find @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] at=300u
+    meas tran latch find @m.xdut.xbg.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] at=300u
     meas tran kick find @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id] at=300u
     meas tran detector find @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] at=300u
     meas tran gate_pull find @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id] at=300u
-    let release_na = 1e9*(abs(copy_leg) + abs(comparator_tail) + abs(kick_enable) + abs(kick) + abs(detector) + abs(gate_pull))
+    meas tran kick_enable find @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] at=300u
+    meas tran kick_buffer find @m.xdut.xbg.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran ready_buffer find @m.xdut.xbg.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id] at=300u
+    let branches = abs(copy_leg) + abs(comparator_tail) + abs(latch) + abs(kick) + abs(detector) + abs(gate_pull)
+    let logic = abs(kick_enable) + abs(kick_buffer) + abs(ready_buffer)
+    let release_na = 1e9*(branches + logic)
     echo "startup_release_na = $&release_na"
 
     * restart from the zero-current state, 70 us and 140 us after the stimulus lets go

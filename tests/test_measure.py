@@ -232,7 +232,8 @@ def test_restart_needs_exactly_one_reference_and_pair(tmp_path):
         measure.restart_error_pct(measure.printed_values(log))
 
 
-def test_command_line_startup_prints_the_restart(tmp_path):
+def test_command_line_startup_prints_the_restart_and_ready(tmp_path):
+    shutil.copy(CASES / "startup_ready.txt", tmp_path / "startup.txt")
     (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
                                       "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
                                       "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.49\nvi_restart_late_v = 0.5\n")
@@ -240,12 +241,131 @@ def test_command_line_startup_prints_the_restart(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode == 0
     assert "restart_error_pct = 2" in done.stdout
+    assert "ready_rise_us = 30\n" in done.stdout
+    assert "ready_edges = 3\n" in done.stdout
     (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
                                       "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n")
     done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
                           env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode != 0
     assert "restart" in done.stderr
+
+
+def test_command_line_startup_needs_the_ready_trace(tmp_path):
+    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
+                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
+                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.5\nvi_restart_late_v = 0.5\n")
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "startup.txt" in done.stderr
+
+
+# ready
+
+def ramp_trace(rises, falls=(), points=101, span=100e-6):
+    """Times, a supply that ramps over the first tenth, and ready high between each rise and the next fall."""
+    times = [span * k / (points - 1) for k in range(points)]
+    supply = [1.8 * min(1.0, 10 * t / span) for t in times]
+    ready = []
+    for t, level in zip(times, supply):
+        up = sum(t >= rise for rise in rises) > sum(t >= fall for fall in falls)
+        ready.append(level if up else 0.0)
+    return times, supply, ready
+
+
+def test_ready_that_rises_once():
+    edges, first = measure.ready_edges(*ramp_trace([40e-6]))
+    assert edges == 1
+    assert first == pytest.approx(40e-6)
+
+
+def test_ready_that_chatters_counts_every_edge():
+    edges, first = measure.ready_edges(*ramp_trace([20e-6, 50e-6], falls=[30e-6]))
+    assert edges == 3
+    assert first == pytest.approx(20e-6)
+
+
+def test_ready_that_starts_high_counts_as_a_rise():
+    times, supply, _ = ramp_trace([])
+    edges, first = measure.ready_edges(times, supply, supply)
+    assert edges == 1
+    assert first == pytest.approx(3e-6)
+
+
+def test_ready_ignores_a_supply_below_the_floor_and_a_mid_level():
+    times, supply, ready = ramp_trace([60e-6])
+    ready = [level if t < 2e-6 else value for t, level, value in zip(times, supply, ready)]
+    ready = [0.5 * level if 30e-6 <= t < 40e-6 else value for t, level, value in zip(times, supply, ready)]
+    assert measure.ready_edges(times, supply, ready) == (1, pytest.approx(60e-6))
+
+
+def test_ready_needs_matching_data_and_a_supply():
+    times, supply, ready = ramp_trace([40e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.ready_edges(times, supply, ready[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.ready_edges(times, [0.3] * len(times), ready)
+
+
+# slow ramps
+
+def test_ramp_errors_of_each_case():
+    values = measure.printed_values(CASES / "startup_ramp" / "run.log")
+    cases = measure.ramp_errors(values)
+    assert [(ms, skew) for ms, skew, _ in cases] == [(1, -4), (1, 0), (1, 4), (10, -4), (10, 0), (10, 4)]
+    assert [error for _, _, error in cases] == pytest.approx([1.0, 0.2, 1.0, 0.0, 0.4, 90.0])
+
+
+def test_ramp_errors_need_four_equal_columns():
+    values = measure.printed_values(CASES / "startup_ramp" / "run.log")
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_errors({name: column for name, column in values.items() if name != "ramp_end_v"})
+    values["ramp_ref_v"] = values["ramp_ref_v"][:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_errors(values)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_errors({})
+
+
+def run_ramp(folder):
+    return subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "ramp", "run.log"],
+                          env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def test_command_line_ramp_prints_the_worst_the_nominal_dies_and_the_edges(tmp_path):
+    shutil.copytree(CASES / "startup_ramp", tmp_path, dirs_exist_ok=True)
+    done = run_ramp(tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "ramp_error_pct = 90" in lines
+    assert "nominal_1ms_error_pct = 0.2" in lines
+    assert "nominal_10ms_error_pct = 0.4" in lines
+    assert [line for line in lines if line.startswith("ready_edges")] == ["ready_edges = 1"] * 5 + ["ready_edges = 3"]
+
+
+def test_command_line_ramp_takes_the_worst_in_either_order(tmp_path):
+    shutil.copytree(CASES / "startup_ramp", tmp_path, dirs_exist_ok=True)
+    blocks = (tmp_path / "run.log").read_text().strip().split("\n")
+    cases = ["\n".join(blocks[k:k + 4]) for k in range(0, len(blocks), 4)]
+    (tmp_path / "run.log").write_text("\n".join(reversed(cases)) + "\n")
+    done = run_ramp(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "ramp_error_pct = 90" in done.stdout.splitlines()
+
+
+def test_command_line_ramp_fails_without_a_trace_or_a_nominal_die(tmp_path):
+    shutil.copytree(CASES / "startup_ramp", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "ramp_10ms_skew_4.txt").unlink()
+    done = run_ramp(tmp_path)
+    assert done.returncode != 0
+    assert "ramp_10ms_skew_4.txt" in done.stderr
+    shutil.copytree(CASES / "startup_ramp", tmp_path, dirs_exist_ok=True)
+    log = (tmp_path / "run.log").read_text().replace("skew_sigma = 0\n", "skew_sigma = 2\n", 1)
+    (tmp_path / "run.log").write_text(log)
+    done = run_ramp(tmp_path)
+    assert done.returncode != 0
+    assert "unskewed" in done.stderr
 
 
 def test_columns_come_in_the_order_asked(tmp_path):

@@ -201,6 +201,38 @@ def restart_error_pct(values):
     return settling_error_pct(reference[0], [early[0], late[0]])
 
 
+def ramp_errors(values):
+    """(ramp in ms, skew in sigma, error in percent) of each slow-ramp case, against its own forced working point."""
+    names = ("ramp_ms", "skew_sigma", "ramp_ref_v", "ramp_end_v")
+    columns = [values.get(name, []) for name in names]
+    if not columns[0] or len({len(column) for column in columns}) != 1:
+        raise MeasureError("ramp: " + ", ".join(f"{len(column)} {name}" for name, column in zip(names, columns)))
+    return [(ms, skew, settling_error_pct(reference, [end])) for ms, skew, reference, end in zip(*columns)]
+
+
+def ready_edges(times, supply, ready, floor=0.5):
+    """(number of edges, time of the first rise) of ready, which starts low.
+
+    Ready is read against the supply while the supply is above floor volts. It is high above 70% of
+    the supply and low below 30%, and an edge is a change between the two.
+    """
+    if not len(times) == len(supply) == len(ready) or len(times) < 2:
+        raise MeasureError(f"ready: {len(times)} times, {len(supply)} supply and {len(ready)} ready values")
+    if max(supply) < floor:
+        raise MeasureError(f"ready: the supply never reaches {floor} V")
+    high, edges, first_rise = False, 0, None
+    for time, level, value in zip(times, supply, ready):
+        if level < floor:
+            continue
+        if not high and value > 0.7 * level:
+            high, edges = True, edges + 1
+            if first_rise is None:
+                first_rise = time
+        elif high and value < 0.3 * level:
+            high, edges = False, edges + 1
+    return edges, first_rise
+
+
 def main(argv):
     """Print 'name = value' lines for a bench's post script; files are read from $SIGNOFF_DIR."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -225,8 +257,25 @@ def main(argv):
             for error in startup_errors(values, output):
                 print(f"{output}_error_pct = {error:.6g}")
         print(f"restart_error_pct = {restart_error_pct(values):.6g}")
+        times, supply, ready = read_columns(folder / "startup.txt", ["time", "v(vdd)", "v(xdut.ready)"])
+        edges, first_rise = ready_edges(times, supply, ready)
+        if first_rise is None:
+            raise MeasureError("ready never rises after the nominal ramp")
+        print(f"ready_rise_us = {first_rise * 1e6:.6g}")
+        print(f"ready_edges = {edges}")
+    elif argv[:1] == ["ramp"] and len(argv) == 2:
+        cases = ramp_errors(printed_values(folder / argv[1]))
+        print(f"ramp_error_pct = {max(error for _, _, error in cases):.6g}")
+        for ms in sorted({ms for ms, _, _ in cases}):
+            nominal = [error for case_ms, skew, error in cases if case_ms == ms and skew == 0]
+            if len(nominal) != 1:
+                raise MeasureError(f"ramp: {len(nominal)} unskewed dies on the {ms:g} ms ramp, not one")
+            print(f"nominal_{ms:g}ms_error_pct = {nominal[0]:.6g}")
+        for ms, skew, _ in cases:
+            times, supply, ready = read_columns(folder / f"ramp_{ms:g}ms_skew_{skew:g}.txt", ["time", "v(vdd)", "v(ready)"])
+            print(f"ready_edges = {ready_edges(times, supply, ready)[0]}")
     else:
-        raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG")
+        raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG | ramp LOG")
 
 
 if __name__ == "__main__":

@@ -1,33 +1,17 @@
 * Bandgap start-up from a supply ramp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/bandgap.sp
+.include ../include/bandgap_alone.sp
 .param vdd=1.8
-
-* 10 us supply ramp through a pad and bond wire stand-in
-vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
-rsup sup vdd 10
-cdec vdd 0 100p
-
-* trim code 16, tied to the supply as the tester holds it
-rcode vdd trim4 1k
-ccode trim4 0 10p
-
-xdut vdd 0 0 0 0 0 trim4 vtap vbp ready bandgap
-
-* two buffer inputs on the tap
-cload vtap 0 10p
-
-* bias devices of the two buffers and two preamps on the gate line
-xbias nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=12 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xbiasn nb nb 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-.nodeset v(xdut.xloop.a)=0.7 v(xdut.xloop.b)=0.7 v(vbp)=0.6
+.param ramp=10u
 
 .control
 set num_threads=1
 save xdut.xloop.t16 @m.xdut.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id]
 
 * ramp the die as drawn, then skewed both ways by three sigma of mirror and pair
 * mismatch; skew -1 pushes a core with both pnp off towards zero current
@@ -61,11 +45,16 @@ foreach skew 0 -1 1
     * start-up current left after release, each branch read at its off device
     meas tran copy_leg find @m.xdut.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] at=300u
     meas tran comparator_tail find @m.xdut.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id] at=300u
-    meas tran kick_enable find @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8[id] at=300u
+    meas tran latch find @m.xdut.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] at=300u
     meas tran kick find @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id] at=300u
     meas tran detector find @m.xdut.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] at=300u
     meas tran gate_pull find @m.xdut.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id] at=300u
-    let istart = 1e9*(abs(copy_leg) + abs(comparator_tail) + abs(kick_enable) + abs(kick) + abs(detector) + abs(gate_pull))
+    meas tran kick_enable find @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] at=300u
+    meas tran kick_buffer find @m.xdut.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id] at=300u
+    meas tran ready_buffer find @m.xdut.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id] at=300u
+    let branches = abs(copy_leg) + abs(comparator_tail) + abs(latch) + abs(kick) + abs(detector) + abs(gate_pull)
+    let logic = abs(kick_enable) + abs(kick_buffer) + abs(ready_buffer)
+    let istart = 1e9*(branches + logic)
     echo "startup_na = $&istart"
   else
     if err gt $worst_skew

@@ -1,0 +1,30 @@
+* Bandgap alone on a supply ramp, with its gate-line loads
+
+* supply ramp from 0 V through a pad and bond wire stand-in
+vsup sup 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rsup sup vdd 10
+cdec vdd 0 100p
+
+* trim code 16, tied to the supply as the tester holds it
+rcode vdd trim4 1k
+ccode trim4 0 10p
+
+xdut vdd 0 0 0 0 0 trim4 vtap vbp ready bandgap
+
+* two buffer inputs on the tap, and the tap filter's bypass gate on ready
+cload vtap 0 10p
+cready ready 0 5f
+
+* bias devices of the two buffers and the two preamp tails on the gate line
+xbias_vi bias_vi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_vi bias_vi bias_vi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_vim bias_vim vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode_vim bias_vim bias_vim 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_hi tail_hi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdump_hi tail_hi 0 0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_lo tail_lo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdump_lo tail_lo 0 0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cw_vbp vbp 0 50f
+
+* working state, for the reference operating point only
+.nodeset v(xdut.xloop.a)=0.8 v(xdut.xloop.b)=0.8 v(xdut.xloop.ta)=0.4 v(xdut.xloop.tb)=0.4 v(xdut.xloop.xstart.k)=0

@@ -1,0 +1,44 @@
+* Bandgap start-up from slow supply ramps
+.include ../spice/bandgap.sp
+.include include/bandgap_alone.sp
+.param vdd=1.8
+.param ramp=1m
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The die as drawn, then with the op-amp's offset skewed by 4 sigma (1.28 mV on the pair) each
+* way. Skew 4 drives a core with both pnp off towards zero current.
+let pair_base = @m.xdut.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+set pair_base = "$&pair_base"
+foreach ms 1 10
+  let ramp_s = $ms * 1e-3
+  alterparam ramp = $&ramp_s
+  reset
+  save vdd ready xdut.xloop.t16
+  let stop = ramp_s + 2e-3
+  let step = stop / 2400
+  set stop = "$&stop"
+  set step = "$&step"
+  foreach skew -4 0 4
+    let pair = $pair_base + $skew * 0.32e-3
+    alter @m.xdut.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = pair
+
+    * reference: the same die forced into its working state
+    op
+    let ramp_ref_v = v(xdut.xloop.t16)
+    print ramp_ref_v
+
+    * power up from nothing; the tap 2 ms after the ramp is judged in the post script
+    tran $step $stop
+    echo "ramp_ms = $ms"
+    echo "skew_sigma = $skew"
+    let ramp_end_v = v(xdut.xloop.t16)[length(time) - 1]
+    print ramp_end_v
+    wrdata ramp_{$ms}ms_skew_{$skew}.txt v(vdd) v(ready)
+  end
+end
+.endc
+.end
