@@ -5,8 +5,9 @@
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * working state, for the reference operating point only
-.nodeset v(xdut.xbg.xloop.a)=0.8 v(xdut.xbg.xloop.b)=0.8 v(xdut.xbg.xloop.ta)=0.4 v(xdut.xbg.xloop.tb)=0.4
-+ v(xdut.xbg.xloop.xstart.k)=0
+.param guess=0.8
+.nodeset v(xdut.xbg.xloop.a)={guess} v(xdut.xbg.xloop.b)={guess} v(xdut.xbg.xloop.ta)={guess/2}
++ v(xdut.xbg.xloop.tb)={guess/2} v(xdut.xbg.xloop.xstart.k)=0
 
 * restart stimulus: 50 uA into the gate line for 5 us stops the running core, open otherwise
 * It starts at 305 us, after the last sample of the skewed ramps, which end at 300 us.
@@ -16,12 +17,6 @@ iforce vdd xdut.vbp dc 0 pwl(0 0 305u 0 305.1u 50u 310u 50u 310.1u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vi vim vdd xdut.ready @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbg.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbg.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id]
-
 * The die as drawn, then skewed both ways by three sigma of mirror and op-amp pair mismatch
 * (0.95 mV on M1, 1.05 mV on the pair). Skew -1 pushes a core with both pnp off towards zero current.
 let mirror_base = @m.xdut.xbg.xloop.xm1.msky130_fd_pr__pfet_01v8[delvto]
@@ -29,20 +24,41 @@ let pair_base = @m.xdut.xbg.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
 foreach skew 0 -1 1
   let mirror_shift = mirror_base + $skew * 0.95e-3
   let pair_shift = pair_base - $skew * 1.05e-3
-  alter @m.xdut.xbg.xloop.xm1.msky130_fd_pr__pfet_01v8[delvto] = mirror_shift
-  alter @m.xdut.xbg.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = pair_shift
+  set mirror_shift = "$&mirror_shift"
+  set pair_shift = "$&pair_shift"
 
   * reference: the same die forced into its working state
-  op
-  let vi_ref_v = v(vi)
-  let vim_ref_v = v(vim)
-  echo "vi_ref_v = $&vi_ref_v"
-  echo "vim_ref_v = $&vim_ref_v"
-  set vi_ref = "$&vi_ref_v"
+  * The operating point can also settle in a half-kicked start-up or in the core's low state,
+  * so it is tried from a few guesses and taken only with ready high and V_i near 0.5 V.
+  foreach guess 0.8 0.7 0.9 0.6
+    alterparam guess = $guess
+    reset
+    alter @m.xdut.xbg.xloop.xm1.msky130_fd_pr__pfet_01v8[delvto] = $mirror_shift
+    alter @m.xdut.xbg.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $pair_shift
+    op
+    if v(xdut.ready) gt 0.9 * v(vdd)
+      if v(vi) gt 0.3
+        if v(vi) lt 0.7
+          let vi_ref_v = v(vi)
+          let vim_ref_v = v(vim)
+          echo "vi_ref_v = $&vi_ref_v"
+          echo "vim_ref_v = $&vim_ref_v"
+          set vi_ref = "$&vi_ref_v"
+          break
+        end
+      end
+    end
+  end
 
   * power up from nothing, errors in the post script; the nominal die then restarts
   * No uic here: with uic ngspice takes the .nodeset values above as the initial state, so the
-  * ramp would start from a core already near its working point.
+  * ramp would start from a core already near its working point. The saves follow the resets
+  * above, which clear them.
+  save vi vim vdd xdut.ready @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbg.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id]
   if $skew = 0
     tran 1u 450u
     wrdata startup.txt v(vi) v(vim) v(vdd) v(xdut.ready)

@@ -16,22 +16,38 @@ set pair_base = "$&pair_base"
 foreach ms 1 10
   let ramp_s = $ms * 1e-3
   alterparam ramp = $&ramp_s
-  reset
-  save vdd ready xdut.xloop.t16
   let stop = ramp_s + 2e-3
-  let step = stop / 2400
+  let step = stop / 6000
   set stop = "$&stop"
   set step = "$&step"
   foreach skew -4 0 4
     let pair = $pair_base + $skew * 0.32e-3
-    alter @m.xdut.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = pair
+    set pair = "$&pair"
 
     * reference: the same die forced into its working state
-    op
-    let ramp_ref_v = v(xdut.xloop.t16)
-    print ramp_ref_v
+    * The operating point can also settle in a half-kicked start-up or in the core's low state,
+    * so each is tried from a few guesses and taken only with the start-up released and the tap
+    * near 0.5 V. A die with no such point prints no reference, and the post script fails.
+    foreach guess 0.8 0.7 0.9 0.6
+      alterparam guess = $guess
+      reset
+      alter @m.xdut.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $pair
+      op
+      let tap = v(xdut.xloop.t16)
+      if v(ready) gt 0.9 * v(vdd)
+        if tap gt 0.3
+          if tap lt 0.7
+            let ramp_ref_v = tap
+            print ramp_ref_v
+            break
+          end
+        end
+      end
+    end
 
     * power up from nothing; the tap 2 ms after the ramp is judged in the post script
+    * A step of 5 us let the latch ring at the release on a 10 ms ramp, so the step is 2 us.
+    save vdd ready xdut.xloop.t16
     tran $step $stop
     echo "ramp_ms = $ms"
     echo "skew_sigma = $skew"

@@ -20,8 +20,8 @@ xmpa m a cm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 xmpr r s cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpu u s cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnm m m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnr r m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice xmnm: Q1 at about 7 times the copy
-xmnu u m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; as xmnm: Q1 at about 2.5 times the copy
+xmnr r m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice xmnm: Q1 at 4 to 7 times the copy
+xmnu u m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; as xmnm: Q1 at 2 to 2.5 times the copy
 
 * release: pull k down
 * The comparator's output current charges xcr, so the release waits until Q1 has stayed above
@@ -36,27 +36,6 @@ xml2 l2 vbp l1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd
 xml3 l3 vbp l2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xml k released l3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* push the op-amp's first-stage output up until Q1 conducts
-* A current into o1 acts as an input offset in the sense that raises the current, so the loop
-* itself carries the core through the region where both pnp are off. The push stops once u
-* rises, and comes back if Q1 falls again before the release, so the release leaves no step.
-xmuh w u vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; strong against xmuk
-xmuk w vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut cu vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.7 to 1.8 uA
-xmuo o1 w cu vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ground the idle comparator
-* The switches open below the mirror copies, which then hold their own nodes at vdd. These
-* tie the nodes beneath them to vss, so that no node of the released start-up floats.
-xmrs s released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrc cm released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrm m released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrw w released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmru u released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrt cu released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrr r released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrn g released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * pull k up while the gate line is high and a is low, so that a released core that stops always kicks
 * The switch opens while kicking, because k then sits above the gate line and xmz would pull it down.
 xmz z a vbp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; lvt, on with 0.8 V of gate line at ss -40 C; well on vdd, so the body effect keeps it off in operation with the gate line up to 0.38 V above a (ff 85 C)
@@ -70,9 +49,12 @@ xmh1 k released h vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 
 xmh2 h a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * kick enable, low while k is high
+* released is pulled up only through a copy of the gate line, so it stays low until the mirror
+* conducts. On a slow supply ramp the start-up then stays in its kick, and ready low, until the
+* core itself has started.
 xmin released k vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lvt and strong against xmip, so released falls while k is still below vbp in a core stopped at -40 C
 xmip released k q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmiq q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmiq q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a copy of the gate line
 
 * buffer the release to ready
 xmbn kick released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -83,13 +65,34 @@ xmop ready kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.24
 * kick device: every kick current below flows through it
 xmk kx released vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* push the op-amp's first-stage output up until Q1 conducts
+* A current into o1 acts as an input offset in the sense that raises the current, so the loop
+* itself carries the core through the region where both pnp are off. The push stops once u
+* rises, and comes back if Q1 falls again before the release, so the release leaves no step.
+xmuh w u vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; strong against xmuk
+xmuk w vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut cu vss kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.7 to 1.8 uA
+xmuo o1 w cu vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * pull the gate line down while the core is dead
 * The long travel of the gate line from vdd to a mirror threshold is done by xmpl, which stops
 * once a rises past an lvt threshold (a quarter to half of the leg current), well before the
-* current reaches its working value. The small o1 kick then brings the loop in without overshoot.
+* current reaches its working value. The push into o1 then brings the loop in.
 xmda d a kx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn d a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; strong against xmda, so d falls near the lvt threshold
 xmpl vbp d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; about 4 uA at full d, so the gate line falls at up to 0.25 V/us
+
+* ground the idle comparator
+* The switches open below the mirror copies, which then hold their own nodes at vdd. These
+* tie the nodes beneath them to vss, so that no node of the released start-up floats.
+xmrs s released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrc cm released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrm m released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrw w released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmru u released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrt cu released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrr r released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrn g released vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire load
 cw_s s vss 2f

@@ -7,12 +7,6 @@
 
 .control
 set num_threads=1
-save xdut.xloop.t16 @m.xdut.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id]
-
 * ramp the die as drawn, then skewed both ways by three sigma of mirror and pair
 * mismatch; skew -1 pushes a core with both pnp off towards zero current
 let base_mirror = @m.xdut.xloop.xm1.msky130_fd_pr__pfet_01v8[delvto]
@@ -23,14 +17,34 @@ set worst_skew = 0
 foreach skew 0 -1 1
   let mirror = $base_mirror + $skew*0.95e-3
   let pair = $base_pair - $skew*1.05e-3
-  alter @m.xdut.xloop.xm1.msky130_fd_pr__pfet_01v8[delvto] = mirror
-  alter @m.xdut.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = pair
+  set mirror = "$&mirror"
+  set pair = "$&pair"
 
-  * force the same die into its working state for the reference
-  op
-  let vref = v(xdut.xloop.t16)
-  set vref = "$&vref"
+  * force the same die into its working state for the reference, as in startup_ramp.sp
+  set vref = 0
+  foreach guess 0.8 0.7 0.9 0.6
+    alterparam guess = $guess
+    reset
+    alter @m.xdut.xloop.xm1.msky130_fd_pr__pfet_01v8[delvto] = $mirror
+    alter @m.xdut.xloop.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $pair
+    op
+    let tap = v(xdut.xloop.t16)
+    if v(ready) gt 0.9 * v(vdd)
+      if tap gt 0.3
+        if tap lt 0.7
+          set vref = "$&tap"
+          break
+        end
+      end
+    end
+  end
 
+  * save after the resets above, which clear the list
+  save xdut.xloop.t16 @m.xdut.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xstart.xmon.msky130_fd_pr__nfet_01v8[id]
   tran 50n 300u
   meas tran v60 find v(xdut.xloop.t16) at=60u
   meas tran v300 find v(xdut.xloop.t16) at=300u

@@ -27,4 +27,6 @@ xdump_lo tail_lo 0 0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd
 cw_vbp vbp 0 50f
 
 * working state, for the reference operating point only
-.nodeset v(xdut.xloop.a)=0.8 v(xdut.xloop.b)=0.8 v(xdut.xloop.ta)=0.4 v(xdut.xloop.tb)=0.4 v(xdut.xloop.xstart.k)=0
+.param guess=0.8
+.nodeset v(xdut.xloop.a)={guess} v(xdut.xloop.b)={guess} v(xdut.xloop.ta)={guess/2} v(xdut.xloop.tb)={guess/2}
++ v(xdut.xloop.xstart.k)=0
