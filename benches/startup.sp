@@ -54,7 +54,7 @@ foreach skew 0 -1 1
   * No uic here: with uic ngspice takes the .nodeset values above as the initial state, so the
   * ramp would start from a core already near its working point. The saves follow the resets
   * above, which clear them.
-  save vi vim vdd xdut.ready @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
+  save vi vim vdd xdut.vtap xdut.ready @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xmin.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmbp.msky130_fd_pr__pfet_01v8[id]
@@ -70,6 +70,7 @@ foreach skew 0 -1 1
   meas tran vim_60_v find v(vim) at=60u
   meas tran vim_300_v find v(vim) at=300u
   meas tran vi_peak_v max v(vi) from=10u to=300u
+  meas tran vtap_peak_v max v(xdut.vtap) from=10u to=300u
 
   if $skew = 0
     * sum every branch that the start-up draws from vdd or the gate line, once released

@@ -251,6 +251,19 @@ def test_command_line_startup_prints_the_restart_and_ready(tmp_path):
     assert "restart" in done.stderr
 
 
+def test_command_line_startup_still_prints_the_errors_when_ready_never_rises(tmp_path):
+    shutil.copy(CASES / "startup_ready_stuck.txt", tmp_path / "startup.txt")
+    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
+                                      "vi_60_v = 0.05\nvi_300_v = 0.05\nvim_60_v = 0.05\nvim_300_v = 0.05\n"
+                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.05\nvi_restart_late_v = 0.05\n")
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "vi_error_pct = 90\n" in done.stdout
+    assert "ready_edges = 0\n" in done.stdout
+    assert "ready_rise_us" not in done.stdout
+
+
 def test_command_line_startup_needs_the_ready_trace(tmp_path):
     (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
                                       "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
