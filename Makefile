@@ -63,7 +63,7 @@ CROSSINGS := ss_hot,ss_cold_hv,ff_cold,ff_hot_lv,fs_cold_lv,fs_cold_hv,fs_hot_lv
 
 crossings: all
 	mkdir -p build/crossings
-	set -o pipefail; signoff sim benches/crossings/survey.toml bandgap_dc bandgap_startup_block buffer_loop trim_mux_dc strongarm_hold \
+	set -o pipefail; signoff sim benches/crossings/survey.toml bandgap_dc bandgap_startup_block startup_ramp buffer_loop trim_mux_dc strongarm_hold \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/survey | tee build/crossings/survey.txt
 
 selftest-crossed: all

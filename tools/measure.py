@@ -223,6 +223,30 @@ def settling_time(times, values, reference, fraction):
     return t0 + share * (t1 - t0)
 
 
+def turn_on_time(times, supply, values, reference, until, fraction=1e-3):
+    """Time from the end of the supply ramp until the values stay within the fraction of the reference.
+
+    The ramp ends where the supply first reaches 99.9% of its value at the last point before until.
+    Only points before until count. None if the values are still outside the band there.
+    """
+    if not len(times) == len(supply) == len(values):
+        raise MeasureError(f"turn-on: {len(times)} times, {len(supply)} supply and {len(values)} values")
+    window = [k for k, time in enumerate(times) if time < until]
+    if len(window) < 2:
+        raise MeasureError("turn-on: fewer than two points before the end of the window")
+    final = supply[window[-1]]
+    if final <= 0:
+        raise MeasureError("turn-on: the supply is not positive at the end of the window")
+    ramp_end = next(times[k] for k in window if supply[k] >= 0.999 * final)
+    try:
+        settled = settling_time([times[k] for k in window], [values[k] for k in window], reference, fraction)
+    except MeasureError as error:
+        if "never settle" in str(error):
+            return None
+        raise
+    return max(0.0, settled - ramp_end)
+
+
 def clock_pulses(times, values, supplies, fraction=0.1):
     """(number of pulses, smallest pulse peak over the supply) of a logic signal.
 
@@ -246,6 +270,38 @@ def clock_pulses(times, values, supplies, fraction=0.1):
     if peak is not None:
         raise MeasureError("the signal ends inside a pulse")
     return len(peaks), min(peaks, default=0.0)
+
+
+def ramp_errors(values):
+    """(ramp in ms, skew in sigma, error in percent) of each slow-ramp case, against its own forced working point."""
+    names = ("ramp_ms", "skew_sigma", "ramp_ref_v", "ramp_end_v")
+    columns = [values.get(name, []) for name in names]
+    if not columns[0] or len({len(column) for column in columns}) != 1:
+        raise MeasureError("ramp: " + ", ".join(f"{len(column)} {name}" for name, column in zip(names, columns)))
+    return [(ms, skew, settling_error_pct(reference, [end])) for ms, skew, reference, end in zip(*columns)]
+
+
+def ready_edges(times, supply, ready, floor=0.5):
+    """(number of edges, time of the first rise) of ready, which starts low.
+
+    Ready is read against the supply while the supply is above floor volts. It is high above 70% of
+    the supply and low below 30%, and an edge is a change between the two.
+    """
+    if not len(times) == len(supply) == len(ready) or len(times) < 2:
+        raise MeasureError(f"ready: {len(times)} times, {len(supply)} supply and {len(ready)} ready values")
+    if max(supply) < floor:
+        raise MeasureError(f"ready: the supply never reaches {floor} V")
+    high, edges, first_rise = False, 0, None
+    for time, level, value in zip(times, supply, ready):
+        if level < floor:
+            continue
+        if not high and value > 0.7 * level:
+            high, edges = True, edges + 1
+            if first_rise is None:
+                first_rise = time
+        elif high and value < 0.3 * level:
+            high, edges = False, edges + 1
+    return edges, first_rise
 
 
 def main(argv):
@@ -272,13 +328,38 @@ def main(argv):
             for error in startup_errors(values, output):
                 print(f"{output}_error_pct = {error:.6g}")
         print(f"restart_error_pct = {restart_error_pct(values):.6g}")
+        times, supply, ready = read_columns(folder / "startup.txt", ["time", "v(vdd)", "v(xdut.ready)"])
+        edges, first_rise = ready_edges(times, supply, ready)
+        if first_rise is not None:
+            print(f"ready_rise_us = {first_rise * 1e6:.6g}")
+        print(f"ready_edges = {edges}")
+        # turn-on of the unskewed die, the first run, before the restart stimulus
+        restart = values.get("restart_start_us", [])
+        if len(restart) != 1 or not values.get("vi_ref_v"):
+            raise MeasureError(f"turn-on: {len(restart)} restart_start_us values and no vi_ref_v, not one of each")
+        times, vi = read_columns(folder / "startup.txt", ["time", "v(vi)"])
+        turn_on = turn_on_time(times, supply, vi, values["vi_ref_v"][0], restart[0] * 1e-6)
+        print(f"turn_on_settled = {0 if turn_on is None else 1}")
+        if turn_on is not None:
+            print(f"turn_on_us = {turn_on * 1e6:.6g}")
+    elif argv[:1] == ["ramp"] and len(argv) == 2:
+        cases = ramp_errors(printed_values(folder / argv[1]))
+        print(f"ramp_error_pct = {max(error for _, _, error in cases):.6g}")
+        for ms in sorted({ms for ms, _, _ in cases}):
+            nominal = [error for case_ms, skew, error in cases if case_ms == ms and skew == 0]
+            if len(nominal) != 1:
+                raise MeasureError(f"ramp: {len(nominal)} unskewed dies on the {ms:g} ms ramp, not one")
+            print(f"nominal_{ms:g}ms_error_pct = {nominal[0]:.6g}")
+        for ms, skew, _ in cases:
+            times, supply, ready = read_columns(folder / f"ramp_{ms:g}ms_skew_{skew:g}.txt", ["time", "v(vdd)", "v(ready)"])
+            print(f"ready_edges = {ready_edges(times, supply, ready)[0]}")
     elif argv[:1] == ["pulses"] and len(argv) == 3:
         count, smallest = clock_pulses(*read_columns(folder / argv[1], ["time", argv[2], "v(vdd)"]))
         print(f"clock_pulses = {count}")
         print(f"clock_pulse_min_peak = {smallest:.4g}")
     else:
         raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG"
-                           " | pulses FILE SIGNAL")
+                           " | ramp LOG | pulses FILE SIGNAL")
 
 
 if __name__ == "__main__":
