@@ -3,15 +3,19 @@
 .subckt bandgap_opamp inp inn out o1 vdd vss
 
 * tail, biased from the gate line
-xm5 cs out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 0.4 of a mirror leg, 0.9 uA
+* The tail and the second stage both hang on out, and with o1 following mir their bias loop has a
+* gain of exactly one when the tail matches the diode load. The resistor takes that loop to about
+* 0.86 at tt, because above one the loop probe sees an unstable pole (fs section, 85 C, 1.62 V).
+xm5 cs out st vdd sky130_fd_pr__pfet_01v8 w=11.2 l=12 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98  ; 0.9 uA with 22 mV across the resistor
+xrst_1 vdd st vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 24.5 kOhm
 
 * input pair
 xm1 mir inn cs vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=20 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58  ; 2600 um2: 0.21 mV sigma a device at 10.9 mV um; lvt, 0.42 V inputs at ss -40 C
-* xm2 is 0.1% wider than xm1, for a systematic offset of +16 to +75 uV (tb above ta) at every
+* xm2 is 0.15% wider than xm1, for a systematic offset of +5 to +130 uV (tb above ta) at every
 * corner and crossing. With that sign a core whose pnp are both off is driven up to its working
 * state, so a die without mismatch has no DC solution but the working and the dead state. A
 * mismatch offset of the other sign, at 0.32 mV sigma, can still park the core with both pnp off.
-xm2 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=130.12 l=20 nf=1 ad=37.73 as=37.73 pd=260.82 ps=260.82  ; well on vdd lifts cs
+xm2 o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt w=130.195 l=20 nf=1 ad=37.76 as=37.76 pd=260.97 ps=260.97  ; well on vdd lifts cs
 
 * degenerated NMOS load
 * The lvt load at W/L 3 (gm/ID 24) holds mir about 0.12 V below a standard-Vt load, so the pair
@@ -36,31 +40,20 @@ xrsb_7 rsb_6 rsb_7 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrsb_8 rsb_7 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
 
 * second stage into the gate line; o1 is a port so that the start-up kick can drive it
-xm6 out o1 sc vss sky130_fd_pr__nfet_01v8_lvt w=60 l=10 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; twice the load with half its degeneration: o1 sits at mir, no systematic offset
-xrsc_1 sc rsc_1 vss sky130_fd_pr__res_high_po w=1.41 l=105
+xm6 out o1 sc vss sky130_fd_pr__nfet_01v8_lvt w=96 l=10 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; three loads' width for 1.35 uA, o1 about 10 mV above mir
+xrsc_1 sc rsc_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 3 x 24.5 kOhm, 99 mV
 xrsc_2 rsc_1 rsc_2 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrsc_3 rsc_2 rsc_3 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrsc_4 rsc_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
-xm7 out out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; diode load, mirror type and L, 0.9 uA
+xrsc_3 rsc_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
+xm7 out out vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; diode load, mirror type and L, 0.6 of a leg (1.35 uA)
 
-* Miller compensation with nulling resistor
-xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=60 l=60  ; 7.2 pF, loop crossover near 30 kHz
-xrz_1 z rz_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 16 x 24.5 kOhm: left-half-plane zero near the gate-line pole
+* dominant pole at o1, shunted to vss
+* o1 is referenced to vss through xm4 and xm6, so its capacitor returns to vss. A Miller capacitor
+* to the gate line would carry vdd's slew into o1, because the gate line follows vdd.
+xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=90 l=90  ; 16.2 pF, loop crossover 16 to 37 kHz over corners and crossings
+xrz_1 z rz_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 4 x 24.5 kOhm: zero near 100 kHz, 67 to 74 degrees of margin
 xrz_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrz_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_4 rz_3 rz_4 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_5 rz_4 rz_5 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_6 rz_5 rz_6 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_7 rz_6 rz_7 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_8 rz_7 rz_8 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_9 rz_8 rz_9 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_10 rz_9 rz_10 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_11 rz_10 rz_11 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_12 rz_11 rz_12 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_13 rz_12 rz_13 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_14 rz_13 rz_14 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_15 rz_14 rz_15 vss sky130_fd_pr__res_high_po w=1.41 l=105
-xrz_16 rz_15 out vss sky130_fd_pr__res_high_po w=1.41 l=105
+xrz_4 rz_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
 
 * wire load
 cw_cs cs vss 5f

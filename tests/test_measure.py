@@ -254,3 +254,143 @@ def test_columns_come_in_the_order_asked(tmp_path):
     assert measure.read_columns(table, ["mag(v(vdd))", "frequency"]) == [[1.0, 1.0], [1.0, 10.0]]
     with pytest.raises(measure.MeasureError):
         measure.read_columns(table, ["frequency", "mag(v(vim))"])
+
+
+# supply rejection across the band
+
+def rejection_sweep(dips, low=1.0, high=1e7, per_decade=20):
+    """Frequencies and V_i magnitudes of a 60 dB floor with Gaussian dips (depth dB, centre Hz) on log frequency."""
+    decades = math.log10(high / low)
+    frequencies = [low * 10 ** (k / per_decade) for k in range(int(round(decades * per_decade)) + 1)]
+    outputs = []
+    for frequency in frequencies:
+        rejection = 60 - sum(depth * math.exp(-((math.log10(frequency / centre)) / 0.3) ** 2) for depth, centre in dips)
+        outputs.append(10 ** (-rejection / 20))
+    return frequencies, outputs, [1.0] * len(frequencies)
+
+
+def test_band_minimum_of_a_known_dip():
+    frequencies, outputs, supply = rejection_sweep([(28, 10 ** 4.7)])
+    worst, where = measure.band_minimum_db(frequencies, outputs, supply)
+    assert worst == pytest.approx(32.0, abs=0.01)
+    assert where == pytest.approx(50.1e3, rel=0.01)
+
+
+def test_band_minimum_picks_the_deeper_dip_in_both_orders():
+    low, high = 10 ** 3.3, 10 ** 5.3
+    frequencies, outputs, supply = rejection_sweep([(25, low), (28, high)])
+    assert measure.band_minimum_db(frequencies, outputs, supply) == pytest.approx((32.0, high), rel=1e-3)
+    frequencies, outputs, supply = rejection_sweep([(28, low), (25, high)])
+    assert measure.band_minimum_db(frequencies, outputs, supply) == pytest.approx((32.0, low), rel=1e-3)
+
+
+def test_band_minimum_leaves_out_a_dip_above_the_band():
+    frequencies, outputs, supply = rejection_sweep([(20, 1e4), (45, 5e6)])
+    worst, where = measure.band_minimum_db(frequencies, outputs, supply)
+    assert worst == pytest.approx(40.0, abs=0.01)
+    assert where == pytest.approx(1e4, rel=1e-3)
+
+
+def test_band_minimum_scales_with_the_output():
+    frequencies, outputs, supply = rejection_sweep([(28, 10 ** 4.7)])
+    doubled = [2 * output for output in outputs]
+    assert measure.band_minimum_db(frequencies, doubled, supply)[0] == pytest.approx(32.0 - 20 * math.log10(2), abs=0.01)
+
+
+def test_band_minimum_needs_the_whole_band_and_positive_magnitudes():
+    frequencies, outputs, supply = rejection_sweep([(28, 1e4)], low=10)
+    with pytest.raises(measure.MeasureError):
+        measure.band_minimum_db(frequencies, outputs, supply)
+    frequencies, outputs, supply = rejection_sweep([(28, 1e4)], high=1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.band_minimum_db(frequencies, outputs, supply)
+    frequencies, outputs, supply = rejection_sweep([(28, 1e4)])
+    outputs[40] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.band_minimum_db(frequencies, outputs, supply)
+    with pytest.raises(measure.MeasureError):
+        measure.band_minimum_db(frequencies, outputs[:-1], supply)
+
+
+def test_command_line_psrr_prints_the_band_and_the_tap():
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "psrr", "psrr_band_known.txt"],
+                          env={"SIGNOFF_DIR": str(CASES)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    values = {name.strip(): float(value) for name, value in (line.split("=") for line in done.stdout.split("\n") if line)}
+    # V_i dips to 32 dB at 50.1 kHz, and by 45 dB more at 5 MHz, outside the band; the tap dips to 35 dB at 10 kHz
+    assert values["band_min_db"] == pytest.approx(32.0, abs=0.01)
+    assert values["band_min_hz"] == pytest.approx(50.1e3, rel=0.01)
+    assert values["vtap_band_min_db"] == pytest.approx(35.0, abs=0.01)
+    assert values["vtap_band_min_hz"] == pytest.approx(1e4, rel=0.01)
+    assert values["dc_db"] == pytest.approx(60.0, abs=0.01)
+    assert values["at_10khz_db"] == pytest.approx(56.06, abs=0.01)
+    assert values["at_1mhz_db"] == pytest.approx(59.97, abs=0.01)
+
+
+def test_command_line_psrr_needs_the_tap(tmp_path):
+    table = tmp_path / "psrr.txt"
+    table.write_text("".join(" ".join(line.split()[:3]) + "\n" for line in (CASES / "psrr_band_known.txt").read_text().split("\n") if line))
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "psrr", "psrr.txt"],
+                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "mag(v(xdut.vtap))" in done.stderr
+
+
+# supply steps
+
+def stepped(first, second, before=None):
+    """A 1.8 V supply that falls to 1.62 V from 20 us to 30 us, and an output at 0.5 V with two bumps after it."""
+    times = [k * 0.25e-6 for k in range(401)]
+    supply = [1.8 if t <= 20e-6 else max(1.62, 1.8 - 0.18 * (t - 20e-6) / 10e-6) for t in times]
+    output = [0.5 + first * math.exp(-((t - 35e-6) / 3e-6) ** 2) + second * math.exp(-((t - 60e-6) / 3e-6) ** 2) for t in times]
+    if before is not None:
+        output = [value + before * max(0.0, 1 - t / 20e-6) for t, value in zip(times, output)]
+    return times, supply, output
+
+
+def test_step_excursion_takes_the_larger_bump_in_both_orders():
+    for first, second in ((-4e-3, 2.5e-3), (2.5e-3, -4e-3), (4e-3, -2.5e-3), (-2.5e-3, 4e-3)):
+        settled, excursion = measure.step_excursion(*stepped(first, second))
+        assert settled == pytest.approx(0.5, abs=1e-9)
+        assert excursion == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_step_excursion_settles_on_the_last_sample_before_the_step():
+    times, supply, output = stepped(-4e-3, 0.0, before=0.01)
+    settled, excursion = measure.step_excursion(times, supply, output)
+    assert settled == pytest.approx(0.5, abs=1e-6)
+    assert excursion == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_step_excursion_refuses_a_flat_or_early_supply():
+    times, supply, output = stepped(-4e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_excursion(times, [1.8] * len(times), output)
+    with pytest.raises(measure.MeasureError):
+        measure.step_excursion(times, [1.62] + supply[1:], output)
+    with pytest.raises(measure.MeasureError):
+        measure.step_excursion(times[::-1], supply, output)
+    with pytest.raises(measure.MeasureError):
+        measure.step_excursion(times, supply, output[:-1])
+
+
+def test_command_line_supply_step():
+    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "supply_step",
+                           "supply_step_known_10us.txt", "supply_step_known_1us.txt"],
+                          env={"SIGNOFF_DIR": str(CASES)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    values = {name.strip(): float(value) for name, value in (line.split("=") for line in done.stdout.split("\n") if line)}
+    # 10 us edges: V_i dips 4 mV and rises 2.5 mV, V_im rises 3 mV and dips 1 mV; 1 us edges: 6 mV and 5 mV
+    assert values["vi_step_pct"] == pytest.approx(0.8, rel=1e-3)
+    assert values["vim_step_pct"] == pytest.approx(0.6, rel=1e-3)
+    assert values["vi_step_1us_mv"] == pytest.approx(6.0, rel=1e-3)
+    assert values["vim_step_1us_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert values["core_a_v"] == pytest.approx(0.68, rel=1e-6)
+
+
+def test_command_line_supply_step_needs_the_core_and_both_runs():
+    for files in (["supply_step_no_core.txt", "supply_step_known_1us.txt"], ["supply_step_known_10us.txt", "absent.txt"]):
+        done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "supply_step", *files],
+                              env={"SIGNOFF_DIR": str(CASES)}, capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "Error" in done.stderr

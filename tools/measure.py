@@ -85,6 +85,27 @@ def rejection_db(frequencies, output_magnitudes, supply_magnitudes, at):
     return interpolate_log(frequencies, ratios, at)
 
 
+def band_minimum_db(frequencies, output_magnitudes, supply_magnitudes, low=1.0, high=1e6):
+    """(lowest supply rejection in dB, its frequency) over the sweep points from low to high.
+
+    The sweep must reach both ends of the band, so that a short sweep cannot hide a dip.
+    """
+    if not len(frequencies) == len(output_magnitudes) == len(supply_magnitudes) or not frequencies:
+        raise MeasureError("the band minimum needs matched frequency, output and supply columns")
+    if min(frequencies) > low or max(frequencies) < high:
+        raise MeasureError(f"the sweep from {min(frequencies):g} to {max(frequencies):g} Hz does not cover {low:g} to {high:g} Hz")
+    worst = None
+    for frequency, output, supply in zip(frequencies, output_magnitudes, supply_magnitudes):
+        if not low <= frequency <= high:
+            continue
+        if supply <= 0 or output <= 0:
+            raise MeasureError(f"a magnitude at {frequency:g} Hz is not positive")
+        rejection = 20 * math.log10(supply / output)
+        if worst is None or rejection < worst[0]:
+            worst = (rejection, frequency)
+    return worst
+
+
 def tian_loop_gain(voltage_run, current_run):
     """Loop gain from the two runs of a Tian probe.
 
@@ -164,6 +185,25 @@ def tian_from_files(voltage_path, current_path):
     return runs[0][0], gains
 
 
+def step_excursion(times, supply, values, threshold=1e-3):
+    """(settled value, largest distance from it) of a transient with supply steps.
+
+    The settled value is the last sample before the supply first leaves its starting level by more
+    than the threshold, and the distance is taken over every sample from then on.
+    """
+    if not len(times) == len(supply) == len(values) or len(values) < 2:
+        raise MeasureError("a step needs matched time, supply and output columns")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("times must not fall")
+    start = next((index for index, level in enumerate(supply) if abs(level - supply[0]) > threshold), None)
+    if start is None:
+        raise MeasureError("the supply never steps")
+    if start == 0 or start == 1:
+        raise MeasureError("the supply steps before the output has a settled sample")
+    settled = values[start - 1]
+    return settled, max(abs(value - settled) for value in values[start - 1:])
+
+
 def printed_values(path):
     """{name: [values in order]} of the 'name = number' lines in a simulator log."""
     path = pathlib.Path(path)
@@ -214,11 +254,28 @@ def main(argv):
         print(f"{argv[3]}_pm_deg = {margin:.6g}")
         print(f"{argv[3]}_crossover_hz = {crossover:.6g}")
     elif argv[:1] == ["psrr"] and len(argv) == 2:
-        columns = list(read_table(folder / argv[1]).values())
-        if len(columns) != 3:
-            raise MeasureError(f"{argv[1]} needs frequency, output and supply magnitudes")
-        print(f"dc_db = {rejection_db(*columns, at=columns[0][0]):.6g}")
-        print(f"at_1mhz_db = {rejection_db(*columns, at=1e6):.6g}")
+        frequency, vi, supply, vtap = read_columns(folder / argv[1], ["frequency", "mag(v(vi))", "mag(v(vdd))", "mag(v(xdut.vtap))"])
+        print(f"dc_db = {rejection_db(frequency, vi, supply, at=frequency[0]):.6g}")
+        for name, at in (("at_1khz_db", 1e3), ("at_10khz_db", 1e4), ("at_1mhz_db", 1e6)):
+            print(f"{name} = {rejection_db(frequency, vi, supply, at=at):.6g}")
+        for prefix, output in (("", vi), ("vtap_", vtap)):
+            worst, where = band_minimum_db(frequency, output, supply)
+            print(f"{prefix}band_min_db = {worst:.6g}")
+            print(f"{prefix}band_min_hz = {where:.6g}")
+    elif argv[:1] == ["supply_step"] and len(argv) == 3:
+        for path, edge in ((argv[1], "10us"), (argv[2], "1us")):
+            time, vi, vim, supply, core = read_columns(folder / path, ["time", "v(vi)", "v(vim)", "v(vdd)", "v(xdut.xbg.xloop.a)"])
+            if edge == "10us":
+                print(f"core_a_v = {step_excursion(time, supply, core)[0]:.6g}")
+            for name, output in (("vi", vi), ("vim", vim)):
+                settled, excursion = step_excursion(time, supply, output)
+                if settled <= 0:
+                    raise MeasureError(f"{path}: {name} settles at {settled:g} V before the first step")
+                if edge == "10us":
+                    print(f"{name}_settled_v = {settled:.6g}")
+                    print(f"{name}_step_pct = {excursion / settled * 100:.6g}")
+                else:
+                    print(f"{name}_step_1us_mv = {excursion * 1e3:.6g}")
     elif argv[:1] == ["startup"] and len(argv) == 2:
         values = printed_values(folder / argv[1])
         for output in ("vi", "vim"):
@@ -226,7 +283,8 @@ def main(argv):
                 print(f"{output}_error_pct = {error:.6g}")
         print(f"restart_error_pct = {restart_error_pct(values):.6g}")
     else:
-        raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE | startup LOG")
+        raise MeasureError("usage: measure.py tempco FILE NAME | loop VOLTAGE_RUN CURRENT_RUN PREFIX | psrr FILE"
+                           " | startup LOG | supply_step RUN_10US RUN_1US")
 
 
 if __name__ == "__main__":
