@@ -16,7 +16,7 @@ let idd_ua = -i(vsupply) * 1e6
 echo "core_a_v = $&core_a_v"
 echo "idd_ua = $&idd_ua"
 
-* V_i and the tap, so that the bandgap's share and the buffers' can be told apart
+* sweep V_i and the tap, which tells the bandgap's share from the buffers'
 ac dec 20 1 10meg
 wrdata psrr.txt mag(v(vi)) mag(v(vdd)) mag(v(xdut.vtap))
 .endc

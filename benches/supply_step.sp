@@ -4,7 +4,7 @@
 .param vdd=1.8 edge=10u hold=60u settle=20u
 .param vdd_low=1.62 vdd_high=1.98
 
-* From the corner's supply down to the low end and back, then up to the high end and back.
+* step down to the low end and back, then up to the high end and back
 * At either end of the range one of the two excursions is flat, so every corner steps to the
 * other end and back, and the typical supply steps to both ends in turn.
 .param down={min(vdd, vdd_low)} up={max(vdd, vdd_high)}
@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save vi vim vdd xdut.xbg.xloop.a
 
-* 10 us edges from the operating point, then 1 us edges
+* run 10 us edges from the operating point, then 1 us edges
 * Core node a is written beside the outputs, so that the post script checks the core's state in
 * the same transient, at the settled sample.
 tran 0.1u 300u 0 0.25u
