@@ -22,7 +22,7 @@ xstart vbp a o1 ready vdd vss bandgap_startup
 
 * gate-line and string-top filters
 xcg vdd vbp sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF: holds the mirror Vgs against vdd ripple above the loop crossover
-xct t31 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  ; 20 pF, string-top pole near 33 kHz, as large as the start-up's settling allows
+xct t31 vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80  ; 12.9 pF, string-top pole near 60 kHz; 20 pF slowed the start-up, and the tap filter rejects the band above
 
 * trim string and tap select
 xstring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss tap_string

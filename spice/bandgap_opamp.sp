@@ -49,8 +49,8 @@ xm7 out out vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24
 * dominant pole at o1, shunted to vss
 * o1 is referenced to vss through xm4 and xm6, so its capacitor returns to vss. A Miller capacitor
 * to the gate line would carry vdd's slew into o1, because the gate line follows vdd.
-xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=90 l=90  ; 16.2 pF, loop crossover 16 to 37 kHz over corners and crossings
-xrz_1 z rz_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 4 x 24.5 kOhm: zero near 100 kHz, 67 to 74 degrees of margin
+xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=78 l=78  ; 12.2 pF: crossover 21 to 46 kHz over corners and crossings; 16.2 pF slowed the start-up to 1.6% at 60 us, ss_cold
+xrz_1 z rz_1 vss sky130_fd_pr__res_high_po w=1.41 l=105  ; 4 x 24.5 kOhm: zero near 130 kHz, 57 to 66 degrees of margin
 xrz_2 rz_1 rz_2 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrz_3 rz_2 rz_3 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrz_4 rz_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
