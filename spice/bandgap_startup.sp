@@ -11,17 +11,18 @@ xqs vss vss s sky130_fd_pr__pnp_05v5_W3p40L3p40  ; same unit as Q1
 
 * comparator: u rises once Q1 carries the copy current, r once it carries several times that
 * Each output takes half of the s side against a copy of the a side, so the thresholds are set
-* by the mirror ratios alone.
+* by the mirror ratios alone. r's threshold is near the working point at ss -40 C, so its
+* devices are twice the first cut's area and its mirror 1.5 rather than 2.
 xmt1 t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; tail, also 1/70 of a leg
 xmt2 t2 vbp t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmt3 t3 vbp t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmst cm released t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; opens on release
-xmpa m a cm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion at any leg current
-xmpr r s cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpu u s cm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnm m m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnr r m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice xmnm: Q1 at 4 to 7 times the copy
-xmnu u m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; as xmnm: Q1 at 2 to 2.5 times the copy
+xmpa m a cm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; weak inversion at any leg current; twice the area of the first cut, against mismatch
+xmpr r s cm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpu u s cm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnm m m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmnr r m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=4 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1  ; 1.5 times xmnm; at twice, a tt and an ss_cold mismatch sample of 30 never let go
+xmnu u m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; as xmnm: Q1 at 2 to 2.5 times the copy
 
 * release: pull k down
 * The comparator's output current charges xcr, so the release waits until Q1 has stayed above
