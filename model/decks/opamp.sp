@@ -10,7 +10,9 @@ vsupply vdd 0 dc {vdd} ac 1
 @COMMON@
 @GATE@
 vsense drive out dc 0
-hin inp inn vsense 1e9
+* At 1e9 the sweep's last point (85 C, tt) jumped to an input difference of -1200 V; at 1e8 the
+* residual output current is still 1e-12 A a 0.1 mV offset, under 0.1 uV at the input.
+hin inp inn vsense 1e8
 xamp inp inn out o1 vdd 0 bandgap_opamp
 
 .control
