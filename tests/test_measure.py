@@ -361,6 +361,28 @@ def test_command_line_ramp_prints_the_worst_the_nominal_dies_and_the_edges(tmp_p
     assert [line for line in lines if line.startswith("ready_edges")] == ["ready_edges = 1"] * 5 + ["ready_edges = 3"]
 
 
+def test_ramp_labels_name_short_ramps_in_microseconds():
+    assert measure.ramp_label(10) == "10ms"
+    assert measure.ramp_label(1) == "1ms"
+    assert measure.ramp_label(0.01) == "10us"
+    assert measure.ramp_label(0.5) == "500us"
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_label(0)
+
+
+def test_command_line_ramp_names_a_10us_ramp(tmp_path):
+    shutil.copytree(CASES / "startup_ramp", tmp_path, dirs_exist_ok=True)
+    log = (tmp_path / "run.log").read_text().replace("ramp_ms = 1\n", "ramp_ms = 0.01\n")
+    (tmp_path / "run.log").write_text(log)
+    for skew in (-4, 0, 4):
+        (tmp_path / f"ramp_1ms_skew_{skew}.txt").rename(tmp_path / f"ramp_0.01ms_skew_{skew}.txt")
+    done = run_ramp(tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "nominal_10us_error_pct = 0.2" in lines
+    assert "nominal_10ms_error_pct = 0.4" in lines
+
+
 def test_command_line_ramp_takes_the_worst_in_either_order(tmp_path):
     shutil.copytree(CASES / "startup_ramp", tmp_path, dirs_exist_ok=True)
     blocks = (tmp_path / "run.log").read_text().strip().split("\n")

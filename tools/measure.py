@@ -321,6 +321,13 @@ def ramp_errors(values):
     return [(ms, skew, settling_error_pct(reference, [end])) for ms, skew, reference, end in zip(*columns)]
 
 
+def ramp_label(ms):
+    """A ramp's length for a figure's name: 10ms, 1ms, or 10us below a millisecond."""
+    if ms <= 0:
+        raise MeasureError(f"ramp: a ramp of {ms:g} ms")
+    return f"{ms:g}ms" if ms >= 1 else f"{ms * 1000:.4g}us"
+
+
 def ready_edges(times, supply, ready, floor=0.5):
     """(number of edges, time of the first rise) of ready, which starts low.
 
@@ -406,7 +413,7 @@ def main(argv):
             nominal = [error for case_ms, skew, error in cases if case_ms == ms and skew == 0]
             if len(nominal) != 1:
                 raise MeasureError(f"ramp: {len(nominal)} unskewed dies on the {ms:g} ms ramp, not one")
-            print(f"nominal_{ms:g}ms_error_pct = {nominal[0]:.6g}")
+            print(f"nominal_{ramp_label(ms)}_error_pct = {nominal[0]:.6g}")
         for ms, skew, _ in cases:
             times, supply, ready = read_columns(folder / f"ramp_{ms:g}ms_skew_{skew:g}.txt", ["time", "v(vdd)", "v(ready)"])
             print(f"ready_edges = {ready_edges(times, supply, ready)[0]}")

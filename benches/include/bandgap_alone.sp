@@ -11,9 +11,11 @@ ccode trim4 0 10p
 
 xdut vdd 0 0 0 0 0 trim4 vtap vbp ready bandgap
 
-* two buffer inputs on the tap, and the tap filter's bypass gate on ready
-cload vtap 0 10p
-cready ready 0 5f
+* the tap filter, and the two buffer inputs after it
+* The filter's bypass holds its capacitor on the tap until some 100 us after ready, and its delay
+* takes a copy of the leg current from the gate line.
+xfilter vtap filtered ready vbp vdd 0 tap_filter
+cload filtered 0 2p
 
 * bias devices of the two buffers and the two preamp tails on the gate line
 xbias_vi bias_vi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

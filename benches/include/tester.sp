@@ -35,6 +35,13 @@ cclk clk 0 10p
 crst rst_n 0 10p
 cstart st_start 0 10p
 
+* start-up let go, for every operating point
+* The start-up's release latch also has a balanced DC point, with k and released at mid-level
+* and the kick still pushing, where a temperature sweep solved after gmin stepping (V_i at 0.87 to
+* 1.17 V, tt). A supply ramp never stops there (startup, startup_ramp), so operating points
+* start from the released state.
+.nodeset v(xdut.ready)={vdd} v(xdut.xbg.xloop.xstart.released)={vdd} v(xdut.xbg.xloop.xstart.k)=0
+
 * the IP
 xdut vdd 0 vi vim trim0 trim1 trim2 trim3 trim4 test_pad vth_hi vth_lo clk rst_n st_start st_done st_pass ctia_bias
 
