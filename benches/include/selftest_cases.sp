@@ -7,10 +7,10 @@
 
 * The XSPICE bridges need no tighter timestep control than the analog part. Gear integration
 * keeps trapezoidal ringing from flipping a held latch at the longer steps that this allows.
-* chgtol=1e-13 lets the step grow back sooner after each clock edge and saves about 30% of the
-* iterations. Against 1e-14 and 1e-15 the verdicts and the sampled V_i held at tt and ff_hot,
-* and the disturbance peaks moved by up to a fifth, about as far as they move between those two.
-.option xtrtol=7 method=gear chgtol=1e-13
+* chgtol is 1e-14: at 1e-13 the held V_im flags flipped in the first step after a clock edge at
+* ff_hot, with no decision, and the good die failed (after the op-amp and start-up changes of the
+* robustness work). 1e-14 costs about a fifth more CPU (102 s for selftest at ff_hot).
+.option xtrtol=7 method=gear chgtol=1e-14
 
 * overload of one output at a time, open unless a case sets it
 rpull_vi vi 0 {vi_pull}
