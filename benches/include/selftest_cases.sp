@@ -8,8 +8,8 @@
 * The XSPICE bridges need no tighter timestep control than the analog part. Gear integration
 * keeps trapezoidal ringing from flipping a held latch at the longer steps that this allows.
 * chgtol is 1e-14: at 1e-13 the held V_im flags flipped in the first step after a clock edge at
-* ff_hot, with no decision, and the good die failed (after the op-amp and start-up changes of the
-* robustness work). 1e-14 costs about a fifth more CPU (102 s for selftest at ff_hot).
+* ff_hot, with no decision, and the good die failed, once the op-amp and start-up had changed.
+* 1e-14 costs about a fifth more CPU (102 s for selftest at ff_hot).
 .option xtrtol=7 method=gear chgtol=1e-14
 
 * overload of one output at a time, open unless a case sets it
