@@ -86,7 +86,7 @@ montecarlo: all
 
 # datasheet plots, drawn from the benches and the model at three corners
 DATASHEET_SIM := build/datasheet/sim
-DATASHEET_BENCHES := model psrr startup offset noise
+DATASHEET_BENCHES := model psrr startup supply_step offset noise
 
 # A missed row still leaves its data, so the plots are drawn before the simulation's status is passed on.
 datasheet: all

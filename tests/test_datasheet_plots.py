@@ -50,6 +50,22 @@ def test_startup_needs_its_columns():
         plots.read_startup(CASES / "datasheet_psrr_known.txt")
 
 
+def test_startup_turn_on_from_post_log():
+    assert plots.read_turn_on(CASES / "datasheet_startup_post.log") == pytest.approx(47.0855)
+
+
+def test_startup_turn_on_must_have_settled():
+    with pytest.raises(plots.DatasheetError, match="never settles"):
+        plots.read_turn_on(CASES / "datasheet_startup_post_unsettled.log")
+
+
+def test_startup_turn_on_needs_its_figures():
+    with pytest.raises(plots.DatasheetError, match="0 values of turn_on_settled"):
+        plots.read_turn_on(CASES / "datasheet_startup_post_no_turn_on.log")
+    with pytest.raises(plots.DatasheetError, match="no log"):
+        plots.read_turn_on(CASES / "datasheet_startup_post_absent.log")
+
+
 def test_noise_density_in_nanovolts():
     frequency, density = plots.read_noise(CASES / "datasheet_noise_known.txt")
     assert frequency == [1.0, 1e6]
@@ -59,6 +75,39 @@ def test_noise_density_in_nanovolts():
 def test_noise_needs_the_output_spectrum():
     with pytest.raises(plots.DatasheetError, match="onoise_spectrum"):
         plots.read_noise(CASES / "datasheet_noise_input_referred.txt")
+
+
+# supply steps
+
+def test_supply_step_against_the_value_before_the_first_step():
+    time, error, vdd, settled, largest = plots.read_supply_step(CASES / "datasheet_supply_step_rise.txt")
+    assert time == pytest.approx([0.0, 10.0, 20.0, 25.0, 30.0, 60.0, 90.0, 95.0, 100.0, 150.0])
+    assert settled == pytest.approx(0.5)
+    assert error == pytest.approx([4.0, 0.5, 0.0, -2.0, -3.0, -0.5, 0.0, 2.0, 3.5, 0.0], abs=1e-9)
+    assert vdd[4] == 1.62
+    assert largest == pytest.approx(0.7)
+
+
+def test_supply_step_largest_dip():
+    _, error, _, settled, largest = plots.read_supply_step(CASES / "datasheet_supply_step_dip.txt")
+    assert settled == pytest.approx(0.5)
+    assert min(error) == pytest.approx(-4.5)
+    assert largest == pytest.approx(0.9)
+
+
+def test_supply_step_needs_the_supply_column():
+    with pytest.raises(plots.DatasheetError, match=r"lacks the column v\(vdd\)"):
+        plots.read_supply_step(CASES / "datasheet_supply_step_no_supply.txt")
+
+
+def test_supply_step_needs_its_file():
+    with pytest.raises(plots.DatasheetError, match="no data file"):
+        plots.read_supply_step(CASES / "datasheet_supply_step_absent.txt")
+
+
+def test_supply_step_needs_a_settled_sample():
+    with pytest.raises(plots.DatasheetError, match="settled sample"):
+        plots.read_supply_step(CASES / "datasheet_startup_known.txt")
 
 
 # model record
@@ -135,6 +184,55 @@ def test_script_fails_and_removes_an_older_plot(tmp_path):
     assert plots.main([str(spec), "--out", str(tmp_path / "png"), "--only", "psrr", "noise"]) == 1
     assert not older.exists()
     assert (tmp_path / "png" / "psrr.png").exists()
+
+
+def startup_spec(root, post_logs):
+    for corner in plots.CORNERS:
+        folder = root / "startup" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "datasheet_startup_long.txt", folder / "startup.txt")
+        shutil.copy(CASES / post_logs.get(corner, "datasheet_startup_post.log"), folder / "post.log")
+    return root
+
+
+def supply_step_spec(root):
+    for corner, table in zip(plots.CORNERS, ("rise", "dip", "rise")):
+        folder = root / "supply_step" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / f"datasheet_supply_step_{table}.txt", folder / "step_10us.txt")
+    return root
+
+
+@pytest.mark.parametrize("name, make_spec", [("startup", lambda root: startup_spec(root, {})),
+                                             ("supply_step", supply_step_spec)])
+def test_script_draws_a_new_plot(tmp_path, name, make_spec):
+    spec = make_spec(tmp_path / "spec")
+    assert plots.main([str(spec), "--out", str(tmp_path / "png"), "--only", name]) == 0
+    drawn = tmp_path / "png" / f"{name}.png"
+    assert drawn.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert drawn.stat().st_size < 80 * 1024
+
+
+@pytest.mark.parametrize("post_log", ["datasheet_startup_post_unsettled.log", "datasheet_startup_post_no_turn_on.log"])
+def test_startup_plot_names_the_corner_without_a_turn_on(tmp_path, post_log):
+    spec = startup_spec(tmp_path / "spec", {"ss_cold": post_log})
+    with pytest.raises(plots.DatasheetError, match="^ss_cold: "):
+        plots.plot_startup(spec, tmp_path / "startup.png")
+    assert not (tmp_path / "startup.png").exists()
+
+
+def test_startup_plot_needs_300_us(tmp_path):
+    spec = startup_spec(tmp_path / "spec", {})
+    shutil.copy(CASES / "datasheet_startup_known.txt", spec / "startup" / "ff_hot" / "startup.txt")
+    with pytest.raises(plots.DatasheetError, match="ff_hot: .* before 300 us"):
+        plots.plot_startup(spec, tmp_path / "startup.png")
+
+
+def test_supply_step_plot_names_the_corner(tmp_path):
+    spec = supply_step_spec(tmp_path / "spec")
+    shutil.copy(CASES / "datasheet_supply_step_no_supply.txt", spec / "supply_step" / "ff_hot" / "step_10us.txt")
+    with pytest.raises(plots.DatasheetError, match=r"^ff_hot: .*v\(vdd\)"):
+        plots.plot_supply_step(spec, tmp_path / "supply_step.png")
 
 
 def test_script_fails_on_a_missing_folder(tmp_path):

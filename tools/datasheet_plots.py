@@ -12,12 +12,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import MeasureError, printed_values, read_columns  # noqa: E402
+from measure import MeasureError, printed_values, read_columns, step_excursion  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SUPPLY_STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": "-."}
 CIRCUIT = "schematic with extracted core"
 MODEL = "model"
 
@@ -27,8 +29,15 @@ MODEL_KEYS = ("temps", "model_vi", "transistor_vi", "model_vim", "transistor_vim
 TRIM_CODES = 32
 RAMP_US = 10.0
 STARTUP_CHECK_US = 60.0
-# Stop the start-up plot at 100 us, because the nominal transient goes on to a forced restart at 305 us.
-STARTUP_WINDOW_US = 100.0
+# Stop the start-up plot at 300 us, because the nominal transient goes on to a forced restart at 305 us.
+# The window must stay this wide to show the tap filter's bypass opening, some 100 us after release.
+STARTUP_WINDOW_US = 300.0
+TURN_ON_BAND_PCT = 0.1
+PSRR_DC_MIN_DB = 50.0
+PSRR_1MHZ_MIN_DB = 20.0
+PSRR_BAND_MIN_DB = 30.0
+PSRR_BAND_HZ = (1.0, 1e6)
+STEP_LIMIT_PCT = 1.0
 OFFSET_LIMIT_MV = 10.0
 OFFSET_BIN_MV = 0.25
 
@@ -69,6 +78,29 @@ def read_startup(path):
     """(time in us, V_i, V_im, supply) from the start-up bench's nominal transient."""
     time, vi, vim, vdd = columns(path, ["time", "v(vi)", "v(vim)", "v(vdd)"])
     return [t * 1e6 for t in time], vi, vim, vdd
+
+
+def read_turn_on(path):
+    """Turn-on time in us after the supply ramp, from the start-up bench's post.log."""
+    if printed_value(path, "turn_on_settled") != 1:
+        raise DatasheetError(f"{path}: V_i never settles within {TURN_ON_BAND_PCT:g}% of its working point")
+    turn_on = printed_value(path, "turn_on_us")
+    if turn_on < 0:
+        raise DatasheetError(f"{path}: a negative turn_on_us")
+    return turn_on
+
+
+def read_supply_step(path):
+    """(time in us, V_i minus its settled value in mV, supply, settled V_i, largest excursion in %)."""
+    time, vi, vdd = columns(path, ["time", "v(vi)", "v(vdd)"])
+    try:
+        settled, excursion = step_excursion(time, vdd, vi)
+    except MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if settled <= 0:
+        raise DatasheetError(f"{path}: V_i settles at {settled:g} V before the first step")
+    return ([t * 1e6 for t in time], [(v - settled) * 1e3 for v in vi], vdd, settled,
+            excursion / settled * 100)
 
 
 def read_noise(path):
@@ -179,31 +211,85 @@ def plot_psrr(spec, path):
     for corner in CORNERS:
         frequency, rejection = read_psrr(run_folder(spec, "psrr", corner) / "psrr.txt")
         axes.semilogx(frequency, rejection, color=COLORS[corner], linewidth=1.2, label=corner)
-    axes.plot([frequency[0], 1e6], [50, 20], linestyle="none", marker="v", color="black", label="limits (DC, 1 MHz)")
+    axes.plot([frequency[0], 1e6], [PSRR_DC_MIN_DB, PSRR_1MHZ_MIN_DB], linestyle="none", marker="v", color="black",
+              label="limits (DC, 1 MHz)")
+    axes.plot(PSRR_BAND_HZ, [PSRR_BAND_MIN_DB] * 2, color="black", linewidth=1.0, linestyle="--",
+              label=f"limit {PSRR_BAND_MIN_DB:g} dB, 1 Hz to 1 MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.legend(fontsize=7)
+    axes.set_ylim(top=axes.get_ylim()[1] + 25)
+    axes.legend(fontsize=7, ncol=2, loc="upper right")
     save(figure, axes, path)
 
 
 def plot_startup(spec, path):
     figure, axes = new_figure("Start-up after a 10 us supply ramp, nominal die", CIRCUIT)
     for corner in CORNERS:
-        time, vi, vim, _ = read_startup(run_folder(spec, "startup", corner) / "startup.txt")
+        folder = run_folder(spec, "startup", corner)
+        time, vi, vim, _ = read_startup(folder / "startup.txt")
         if time[-1] < STARTUP_WINDOW_US:
             raise DatasheetError(f"{corner}: the start-up transient ends at {time[-1]:.3g} us, before {STARTUP_WINDOW_US:g} us")
+        try:
+            turn_on = RAMP_US + read_turn_on(folder / "post.log")
+        except DatasheetError as error:
+            raise DatasheetError(f"{corner}: {error}") from None
+        if turn_on > STARTUP_WINDOW_US:
+            raise DatasheetError(f"{corner}: V_i turns on at {turn_on:.3g} us, after the {STARTUP_WINDOW_US:g} us window")
         shown = [k for k, t in enumerate(time) if t <= STARTUP_WINDOW_US]
+
         # Draw V_i wide and pale under a thin dashed V_im, because the nominal die's two outputs coincide.
         axes.plot([time[k] for k in shown], [vi[k] for k in shown], color=COLORS[corner], linewidth=2.4, alpha=0.4,
-                  label=f"V_i {corner}")
+                  label=f"V_i {corner}, within {TURN_ON_BAND_PCT:g}% at {turn_on:.0f} us")
+        axes.plot([turn_on], [numpy.interp(turn_on, time, vi)], linestyle="none", marker="o", markersize=5,
+                  markerfacecolor="none", markeredgewidth=1.2, color=COLORS[corner])
         axes.plot([time[k] for k in shown], [vim[k] for k in shown], color=COLORS[corner], linewidth=0.9,
                   linestyle=(0, (3, 2)), label=f"V_im {corner}")
     axes.axvspan(0, RAMP_US, color="grey", alpha=0.2, label="supply ramp")
     axes.axvline(STARTUP_CHECK_US, color="black", linewidth=0.8, linestyle=":", label="1% check, 60 us")
+    axes.plot([], [], linestyle="none", marker="o", markersize=5, markerfacecolor="none", color="black",
+              label=f"turn-on, {TURN_ON_BAND_PCT:g}%")
     axes.set_xlim(0, STARTUP_WINDOW_US)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.legend(fontsize=7, ncol=3, loc="lower right")
+    axes.legend(fontsize=7, ncol=2, loc="lower right")
+    save(figure, axes, path)
+
+
+def plot_supply_step(spec, path):
+    runs = {}
+    for corner in CORNERS:
+        try:
+            runs[corner] = read_supply_step(run_folder(spec, "supply_step", corner) / "step_10us.txt")
+        except DatasheetError as error:
+            raise DatasheetError(f"{corner}: {error}") from None
+    # Draw the band from the lowest settled value, which gives the tightest limit.
+    band = min(settled for _, _, _, settled, _ in runs.values()) * STEP_LIMIT_PCT / 100 * 1e3
+
+    figure, axes = new_figure("V_i through supply steps with 10 us edges", CIRCUIT)
+    supply_axes = axes.twinx()
+    supply_axes.tick_params(labelsize=8)
+    for corner, (time, error, vdd, _, largest) in runs.items():
+        axes.plot(time, error, color=COLORS[corner], linewidth=1.2, label=f"{corner}, largest {largest:.3f}%")
+        supply_axes.plot(time, vdd, color="grey", linewidth=0.6, linestyle=SUPPLY_STYLES[corner])
+    for corner in runs:
+        axes.plot([], [], color="grey", linewidth=0.6, linestyle=SUPPLY_STYLES[corner], label=f"vdd {corner}")
+
+    # Mark the limit band
+    for level in (band, -band):
+        axes.axhline(level, color="black", linewidth=0.8, linestyle=":")
+    axes.plot([], [], color="black", linewidth=0.8, linestyle=":", label=f"limit ±{STEP_LIMIT_PCT:g}%, ±{band:.2f} mV")
+
+    # Keep the traces above the supply axis
+    axes.set_zorder(supply_axes.get_zorder() + 1)
+    axes.patch.set_visible(False)
+    # Leave room under the traces for the legend, and never clip an excursion beyond the band
+    span = max([band] + [abs(value) for _, error, _, _, _ in runs.values() for value in error])
+    axes.set_ylim(-2.6 * span, 1.6 * span)
+    supply_axes.set_ylim(1.0, 2.1)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V_i - settled V_i (mV)")
+    supply_axes.set_ylabel("vdd (V)", fontsize=8)
+    axes.legend(fontsize=7, ncol=3, loc="lower center")
     save(figure, axes, path)
 
 
@@ -259,6 +345,7 @@ PLOTS = {
     "vi_temperature": plot_vi_temperature,
     "psrr": plot_psrr,
     "startup": plot_startup,
+    "supply_step": plot_supply_step,
     "vi_trim_code": plot_vi_trim_code,
     "offset_histogram": plot_offset_histogram,
     "noise": plot_noise,
