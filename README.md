@@ -2,12 +2,14 @@
 
 This IP is the column-readout bias reference of a star-tracker CMOS image sensor on SKY130. It delivers the photodiode bias V_i of 0.500 V to the CTIA pixels and, beside it, the guard bias V_im that drives the middle node of every T-type reset switch and must stay within 10 mV of V_i. Both come from one trimmed tap of a sub-1 V current-mode (Banba) bandgap, through two identical unity-gain buffers that each drive 20 pF. The supply is 1.62 to 1.98 V and the range is -40 to 85 C.
 
-The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. A self-biased start-up kicks the core, latches its release and then draws no current, and it kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so starting or ending a test leaves V_i alone. A SystemVerilog sequencer steps the mux and latches pass or fail.
+The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. The op-amp's compensation returns to vss, so the mirror's gate line follows vdd at every frequency. A self-biased start-up pushes the loop until Q1 carries a copy of the leg current, lets go once Q1 has carried several times that copy for some tens of microseconds, raises ready, and then draws no current. It kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. The tap reaches both buffers through a low-pass of about 0.7 kHz (15.2 MOhm and 15.1 pF), which is bypassed through start-up and opens about 100 us after ready. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so starting or ending a test leaves V_i alone. A SystemVerilog sequencer steps the mux and latches pass or fail.
 
 ```
  vdd --+-- bandgap (core, op-amp, start-up, mirror) -- tap_string -- trim_mux <-- trim[4:0]
+       |                        |                               |
+       |                      ready                           vtap
+       |                        +------------------------> tap_filter
        |                                                        |
-       |                                                      vtap
        |                                        +---------------+---------------+
        |                                     buffer                          buffer
        |                                        |                               |
@@ -98,9 +100,9 @@ While you work on one bench, run it alone at one corner:
 
     signoff sim signoff/ctia_bias.toml function --corner tt
 
-The bandgap core is drawn by `make layout`, which writes build/gds/bandgap_core.gds, and `make picture` redraws doc/bandgap_core.png from it. `make datasheet` runs the model, psrr, startup, offset and noise benches at the three locked corners and redraws the plots in doc/datasheet/.
+The bandgap core is drawn by `make layout`, which writes build/gds/bandgap_core.gds, and `make picture` redraws doc/bandgap_core.png from it. `make datasheet` runs the model, psrr, startup, offset, noise and supply_step benches at the three locked corners and redraws the plots in doc/datasheet/.
 
-Three records take too long for CI and are run by hand. `make crossings` runs each block's bench at sixteen crossings of the specification's ranges, and `make selftest-crossed` runs the self-test on 30 mismatch samples at the worst crossing. Their results are written down in doc/design_notes.rst. `make montecarlo` runs the model bench at tt and on 30 mismatch samples, then draws 10,000 dies from the model and writes doc/montecarlo.md and doc/montecarlo.png.
+Three records take too long for CI and are run by hand. `make crossings` runs each block's bench and the bandgap's slow supply ramps at sixteen crossings of the specification's ranges, and `make selftest-crossed` runs the self-test on 30 mismatch samples at the worst crossing. Their results are written down in doc/design_notes.rst. `make montecarlo` runs the model bench at tt and on 30 mismatch samples, then draws 10,000 dies from the model and writes doc/montecarlo.md and doc/montecarlo.png.
 
 ## Files
 

@@ -8,8 +8,10 @@ The IP runs from 1.62 V to 1.98 V over -40 C to 85 C.
 
 ```
  vdd --+-- bandgap (core, op-amp, start-up, mirror) -- tap_string -- trim_mux <-- trim[4:0]
+       |                        |                               |
+       |                      ready                           vtap
+       |                        +------------------------> tap_filter
        |                                                        |
-       |                                                      vtap
        |                                        +---------------+---------------+
        |                                     buffer                          buffer
        |                                        |                               |
