@@ -24,50 +24,56 @@ The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistor
 
 ## Results
 
-The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test`, which ends in SIGNOFF PASS. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the typical figures and the curves.
+The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test` (@CI_RUN@), which ends in @VERDICT@. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the typical figures and the curves.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| V_i after trim, typical (vi_trimmed_typical) | at most 1 mV | 0.42 mV | tt | extracted core |
-| V_i after trim, every corner (vi_trimmed_corners) | at most 1% | 0.38% | ss_cold | extracted core |
-| V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 19.0 ppm/C | ff_hot | extracted core |
-| \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.00002 mV (identical buffers) | every corner | extracted core |
-| \|V_im - V_i\|, mismatch (vim_vi_difference_mismatch) | at most 10 mV | 1.63 mV | tt, sample 9 | extracted core |
-| supply rejection at DC (psrr_dc) | at least 50 dB | 69.2 dB | ff_hot | extracted core |
-| supply rejection at 1 MHz (psrr_1mhz) | at least 20 dB | 46.0 dB | ss_cold | extracted core |
-| start-up error of V_i and V_im at 60 us (startup_vi, startup_vim) | at most 1% | 0.071% | ss_cold | extracted core, nominal and 3-sigma skewed dies |
-| supply current, self-test off (supply_current) | at most 60 uA | 50.6 uA | tt | extracted core |
+| V_i after trim, typical (vi_trimmed_typical) | at most 1 mV | 0.45 mV | tt | extracted core |
+| V_i after trim, every corner (vi_trimmed_corners) | at most 1% | 0.097% | ff_hot | extracted core |
+| V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 23.5 ppm/C | ff_hot | extracted core |
+| \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.00001 mV (identical buffers) | every corner | extracted core |
+| \|V_im - V_i\|, mismatch (vim_vi_difference_mismatch) | at most 10 mV | 1.13 mV | tt, sample 3 | extracted core |
+| supply rejection at DC (psrr_dc) | at least 50 dB | 70.3 dB | tt | extracted core |
+| supply rejection at 1 MHz (psrr_1mhz) | at least 20 dB | 55.2 dB | ff_hot | extracted core |
+| start-up error of V_i and V_im at 60 us (startup_vi, startup_vim) | at most 1% | 0.101% | ss_cold | extracted core, nominal and 3-sigma skewed dies |
+| supply current, self-test off (supply_current) | at most 60 uA | 52.8 uA | tt | extracted core |
 | self-test passes a good die, flags +3% and -3% (six selftest rows) | 1 | 1 | every corner and all 30 samples | extracted core |
-| model against transistors, V_i from -40 to 85 C (model_agreement) | at most 2 mV | 0.30 mV | ff_hot | model against extracted core |
-| bandgap loop phase margin | at least 45 deg | 60.6 deg | ff_hot | extracted core |
-| buffer phase margin, 20 pF and with mux and pad | at least 45 deg | 62.9 deg | ff_hot | extracted core |
-| noise on V_i, 1 Hz to 1 MHz (stretch) | at most 100 uVrms | 246 uVrms | ff_hot | extracted core, .noise, unmet |
+| model against transistors, V_i from -40 to 85 C (model_agreement) | at most 2 mV | 1.89 mV | ss_cold | model against extracted core |
+| bandgap loop phase margin | at least 45 deg | 58.3 deg | ff_hot | extracted core |
+| buffer phase margin, 20 pF and with mux and pad | at least 45 deg | 75.7 deg | ff_hot | extracted core |
+| noise on V_i, 1 Hz to 1 MHz (vi_noise, stretch) | at most 100 uVrms | 86.9 uVrms | ff_hot | extracted core, .noise |
 | sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL |
 | sequencer route violations | 0 | 0 | sky130hd | routed |
-| sequencer setup and hold slack, 5% derate, 100 ns clock | at least 0 ns | setup 48.7 ns (slow), hold 0.16 ns (fast) | slow and fast corners | routed |
+| sequencer setup and hold slack, 5% derate, 100 ns clock | at least 0 ns | setup @SETUP_SLOW@ ns (slow), hold @HOLD_FAST@ ns (fast) | slow and fast corners | routed |
 
-The trimmed code at tt is 16, with V_i at code 16 of 0.5004 V before trim. The model's trimmed tempco is 16.0 to 19.4 ppm/C against the transistors' 14.5 to 19.0 ppm/C, and its noise estimate is 147 to 300 uVrms against .noise's 179 to 246 uVrms.
+The trimmed code is 16 at every corner, with V_i at code 16 of 0.5004 V before trim at tt. The model's trimmed tempco is 20.5 to 23.5 ppm/C against the transistors' 17.4 to 23.5 ppm/C, and its noise estimate is 57.5 to 81.9 uVrms against .noise's 74.9 to 86.9 uVrms. At ss_cold the model trims to code 15 and the transistors to 16, which sets model_agreement's 1.89 mV.
 
 The project adds rows of its own in the same configuration:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| start-up current after release (startup_release_current) | at most 1 nA | 0.030 nA | ff_hot |
-| restart after the core is forced to zero current (startup_restart) | at most 1% | 0.030% | ss_cold |
-| V_i moved by the self-test, at its decisions (selftest_vi_undisturbed) | at most 0.3 mV | 0.020 mV | ff_hot |
-| V_i 10 us after the self-test ends (selftest_vi_recovered) | at most 0.3 mV | 0.010 mV | ff_hot |
+| start-up current after release (startup_release_current) | at most 1 nA | 0.047 nA | ff_hot |
+| restart after the core is forced to zero current (startup_restart) | at most 1% | 0.038% | ff_hot |
+| bandgap alone from 1 ms and 10 ms ramps, op-amp offset at -4, 0 and +4 sigma, 2 ms after the ramp (startup_slow_ramp) | at most 1% | 0.034% | tt |
+| bandgap alone from 10 us and 10 ms ramps, 30 mismatch samples: error and edges on ready (startup_mismatch_fast, startup_mismatch_release) | at most 1%, exactly 1 | 0.00009%, 1 | ss_cold |
+| lowest V_i supply rejection from 1 Hz to 1 MHz (psrr_band_min) | at least 30 dB | 46.5 dB | ff_hot |
+| V_i and V_im through supply steps to the other end of 1.62 to 1.98 V and back, 10 us edges (supply_step, supply_step_vim) | at most 1% | 0.074% | ss_cold |
+| V_i moved by the self-test, at its decisions (selftest_vi_undisturbed) | at most 0.3 mV | 0.013 mV | ff_hot |
+| V_i 10 us after the self-test ends (selftest_vi_recovered) | at most 0.3 mV | 0.0024 mV | tt, mismatch |
+| comparator clock pulses in a self-test (selftest_clock_pulses) | exactly 8 | 8 | every corner |
 | self-test flags V_i and then V_im overloaded by 10 kOhm (selftest_flags_overload and its mismatch twin) | 1 | 1 | every corner and all 30 samples |
-| core node a in offset and psrr (offset_core_state, psrr_core_state) | 0.5 to 0.9 V | 0.569 to 0.800 V | ff_hot, ss_cold |
-| \|V_im - V_i\|, mismatch at ss_cold and ff_hot | at most 10 mV | 1.63 mV | ss_cold, sample 9 |
-| preamp gain and pair headroom (preamp_gain, preamp_headroom) | at least 7, at least 0.2 V | 9.5, 0.42 V | ff_hot |
+| core node a in offset, psrr and supply_step (offset_core_state, psrr_core_state, supply_step_core_state) | 0.5 to 0.9 V | 0.569 to 0.800 V | ff_hot, ss_cold |
+| V_i and ready in every offset sample (offset_vi_mismatch, offset_ready_mismatch) | 0.45 to 0.55 V, at least 1.4 V | 0.489 to 0.515 V, ready high | ss_cold, 30 samples a corner |
+| \|V_im - V_i\|, mismatch at ss_cold and ff_hot | at most 10 mV | 1.14 mV | ff_hot, sample 3 |
+| preamp gain and pair headroom (preamp_gain, preamp_headroom) | at least 7, at least 0.2 V | @PREAMP@ | ff_hot |
 
-Three planted faults are caught. A mirror leg drawn at half length (tests/faults/mirror_leg_short.patch) doubles the model's mirror ratio and fails vi_trimmed_typical, a start-up kick held off fails startup_vi, and a sequencer that reads the flags in the settle cycles fails sequencer_bench. The core's layout fault is in its own configuration.
+Four planted faults are caught. A mirror leg drawn at half length (tests/faults/mirror_leg_short.patch) doubles the model's mirror ratio and fails vi_trimmed_typical, a start-up kick held off fails startup_vi, and a sequencer that reads the flags in the settle cycles fails sequencer_bench. In signoff/crossed.toml, the start-up put back as it was before its slow-ramp repair parks after a 10 ms ramp and fails startup_slow_ramp_crossed. The core's layout fault is in its own configuration.
 
-The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match of 187 devices, and a box tempco of the trimmed tap of 24.8 ppm/C at most (ff_hot, extracted) against 60 ppm/C. The drawn core is 361 um by 42.5 um (15,355 um2).
+The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match of 187 devices, and a box tempco of the trimmed tap of @CORE_TEMPCO@ ppm/C at most (extracted) against 60 ppm/C. The drawn core is 361 um by 42.5 um (15,355 um2).
 
-signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V), and ends in SIGNOFF PASS. Its worst figures are a tempco of 18.6 ppm/C (ff_hot_lv), a trimmed error of 0.35% (fs_cold_lv), a start-up error of 0.052% (fs_hot_lv), 0.22 V across the op-amp's input pair (fs_hot_lv) and a preamp gain of 8.9 (fs_hot_lv).
+signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V, sf hot at 1.62 V), and ends in @CROSSED_VERDICT@. Its worst figures are @CROSSED_FIGURES@.
 
-The items still open are in signoff/pending: the noise stretch row, a second stable state of the core that a die with an adverse op-amp offset can reach (doc/design_notes.rst, under Parked core after release), and the sequencer's flow bench, which takes 125 to 144 s of CPU against the 2-minute budget of a bench run.
+The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). The item still open in signoff/pending is the sequencer's flow bench, which takes @FLOW_CPU@ of CPU against the 2-minute budget of a bench run.
 
 ## Ports
 
