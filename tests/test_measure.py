@@ -232,36 +232,42 @@ def test_restart_needs_exactly_one_reference_and_pair(tmp_path):
         measure.restart_error_pct(measure.printed_values(log))
 
 
+def startup_log(output=0.5, restart=(0.49, 0.5), restart_start=True):
+    """A startup bench log with every output at the given value, and the restart's two samples."""
+    text = ("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
+            f"vi_60_v = {output}\nvi_300_v = {output}\nvim_60_v = {output}\nvim_300_v = {output}\n")
+    if restart:
+        text += f"vi_restart_ref_v = 0.5\nvi_restart_early_v = {restart[0]}\nvi_restart_late_v = {restart[1]}\n"
+    if restart_start:
+        text += "restart_start_us = 305\n"
+    return text
+
+
+def run_startup(folder):
+    return subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
+                          env={"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
 def test_command_line_startup_prints_the_restart_and_ready(tmp_path):
     shutil.copy(CASES / "startup_ready.txt", tmp_path / "startup.txt")
-    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
-                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
-                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.49\nvi_restart_late_v = 0.5\n"
-                                      "restart_start_us = 305\n")
-    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
-                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(startup_log())
+    done = run_startup(tmp_path)
     assert done.returncode == 0
     assert "restart_error_pct = 2" in done.stdout
     assert "ready_rise_us = 30\n" in done.stdout
     assert "ready_edges = 3\n" in done.stdout
     assert "turn_on_settled = 1\n" in done.stdout
     assert "turn_on_us = 0\n" in done.stdout
-    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
-                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n")
-    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
-                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(startup_log(restart=None, restart_start=False))
+    done = run_startup(tmp_path)
     assert done.returncode != 0
     assert "restart" in done.stderr
 
 
 def test_command_line_startup_still_prints_the_errors_when_ready_never_rises(tmp_path):
     shutil.copy(CASES / "startup_ready_stuck.txt", tmp_path / "startup.txt")
-    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
-                                      "vi_60_v = 0.05\nvi_300_v = 0.05\nvim_60_v = 0.05\nvim_300_v = 0.05\n"
-                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.05\nvi_restart_late_v = 0.05\n"
-                                      "restart_start_us = 305\n")
-    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
-                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(startup_log(0.05, restart=(0.05, 0.05)))
+    done = run_startup(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "vi_error_pct = 90\n" in done.stdout
     assert "ready_edges = 0\n" in done.stdout
@@ -269,11 +275,8 @@ def test_command_line_startup_still_prints_the_errors_when_ready_never_rises(tmp
 
 
 def test_command_line_startup_needs_the_ready_trace(tmp_path):
-    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
-                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
-                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.5\nvi_restart_late_v = 0.5\n")
-    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
-                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(startup_log(restart=(0.5, 0.5), restart_start=False))
+    done = run_startup(tmp_path)
     assert done.returncode != 0
     assert "startup.txt" in done.stderr
 
@@ -548,11 +551,8 @@ def test_turn_on_time_is_none_for_a_die_still_outside_and_refuses_bad_input():
 
 def test_command_line_startup_needs_the_restart_start(tmp_path):
     shutil.copy(CASES / "startup_ready.txt", tmp_path / "startup.txt")
-    (tmp_path / "run.log").write_text("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"
-                                      "vi_60_v = 0.5\nvi_300_v = 0.5\nvim_60_v = 0.5\nvim_300_v = 0.5\n"
-                                      "vi_restart_ref_v = 0.5\nvi_restart_early_v = 0.5\nvi_restart_late_v = 0.5\n")
-    done = subprocess.run([sys.executable, str(CASES.parents[1] / "tools" / "measure.py"), "startup", "run.log"],
-                          env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    (tmp_path / "run.log").write_text(startup_log(restart=(0.5, 0.5), restart_start=False))
+    done = run_startup(tmp_path)
     assert done.returncode != 0
     assert "restart_start_us" in done.stderr
 
