@@ -5,16 +5,10 @@
 vsupply vdd 0 {vdd}
 
 * working state
-* A die whose op-amp offset has the adverse sign also has a low DC state with ready high (the
-* start-up has let go); one tt mismatch sample solved there, V_i 0.20 V. The solver can also stop
-* at a start-up latch half way (one ss_cold sample, ready low, V_i 0.530 V), an unstable point.
-* The start-up keeps the die out of both on power-up (startup_mismatch), so the operating point is
-* tried from a few guesses, with the start-up let go (tester.sp), and taken with ready high and V_i near 0.5 V; offset_vi_mismatch holds
-* every sample there.
-.param guess=0.7
-.nodeset v(xdut.xbg.xloop.a)={guess} v(xdut.xbg.xloop.b)={guess} v(xdut.xbg.xloop.ta)={guess/2}
-+ v(xdut.xbg.xloop.tb)={guess/2}
-
+* One tt mismatch sample solved in the core's low state (V_i 0.20 V) and one ss_cold sample with
+* the start-up's latch half way (V_i 0.530 V). The operating point is tried from a few guesses of
+* the working state (include/tester.sp) and taken with ready high and V_i near 0.5 V, and
+* offset_vi_mismatch and offset_ready_mismatch hold every sample there.
 .control
 set num_threads=1
 foreach guess 0.7 0.8 0.6 0.9

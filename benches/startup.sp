@@ -4,11 +4,6 @@
 .param vdd=1.8
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* working state, for the reference operating point only
-.param guess=0.8
-.nodeset v(xdut.xbg.xloop.a)={guess} v(xdut.xbg.xloop.b)={guess} v(xdut.xbg.xloop.ta)={guess/2}
-+ v(xdut.xbg.xloop.tb)={guess/2} v(xdut.xbg.xloop.xstart.k)=0
-
 * restart stimulus: 50 uA into the gate line for 5 us stops the running core, open otherwise
 * It starts at 305 us, after the last sample of the skewed ramps, which end at 300 us; the start is
 * echoed for the post script, which reads the turn-on time before it.
@@ -52,9 +47,9 @@ foreach skew 0 -1 1
   end
 
   * power up from nothing, errors in the post script; the nominal die then restarts
-  * No uic here: with uic ngspice takes the .nodeset values above as the initial state, so the
-  * ramp would start from a core already near its working point. The saves follow the resets
-  * above, which clear them.
+  * No uic here: with uic ngspice takes the .nodeset values of include/tester.sp as the initial
+  * state, so the ramp would start from a core already near its working point. The saves follow
+  * the resets above, which clear them.
   save vi vim vdd xdut.vtap xdut.ready @m.xdut.xbg.xloop.xstart.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmst.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xml.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbg.xloop.xstart.xmk.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbg.xloop.xstart.xmz.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbg.xloop.xstart.xmpl.msky130_fd_pr__nfet_01v8[id]

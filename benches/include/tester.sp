@@ -35,12 +35,18 @@ cclk clk 0 10p
 crst rst_n 0 10p
 cstart st_start 0 10p
 
-* start-up let go, for every operating point
-* The start-up's release latch also has a balanced DC point, with k and released at mid-level
-* and the kick still pushing, where a temperature sweep solved after gmin stepping (V_i at 0.87 to
-* 1.17 V, tt). A supply ramp never stops there (startup, startup_ramp), so operating points
-* start from the released state.
-.nodeset v(xdut.ready)={vdd} v(xdut.xbg.xloop.xstart.released)={vdd} v(xdut.xbg.xloop.xstart.k)=0
+* working state, for every operating point
+* A die whose op-amp offset has the adverse sign also has a DC state with both pnp off, and the
+* start-up's release latch a balanced DC point with the push still on. A temperature sweep solved
+* in the latter (V_i at 0.87 to 1.17 V, tt) and a self-test at fs_hot_lv started from the former
+* (V_i 0.16 V) after gmin stepping. A supply ramp leaves neither (startup, startup_ramp and the
+* mismatch ramps, and that self-test sample's own die ramped in 10 us and 1 ms), so operating
+* points start from the working state with the start-up let go. A bench may retry with another
+* guess of node a.
+.param guess=0.7
+.nodeset v(xdut.xbg.xloop.a)={guess} v(xdut.xbg.xloop.b)={guess} v(xdut.xbg.xloop.ta)={guess/2}
++ v(xdut.xbg.xloop.tb)={guess/2} v(xdut.ready)={vdd} v(xdut.xbg.xloop.xstart.released)={vdd}
++ v(xdut.xbg.xloop.xstart.k)=0
 
 * the IP
 xdut vdd 0 vi vim trim0 trim1 trim2 trim3 trim4 test_pad vth_hi vth_lo clk rst_n st_start st_done st_pass ctia_bias
