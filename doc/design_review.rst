@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A core that never starts reads the same few millivolts at 60 us and 300 us, so an error taken against the run's own late value passes.
      - high
      - The reference is a DC operating point of the same die forced into its working state by .nodeset. The error is the larger of the 60 us and 300 us distances from it. offset and psrr print the core node voltage as a state check.
-     - startup (startup_vi, startup_vim) at every corner. The planted fault that disables the kick is not built yet (pending).
+     - startup (startup_vi, startup_vim) at every corner, and the planted fault startup_kick_off, which holds the kick off.
    * - R6
      - The trimmed residue is half a step. With an untrimmed V16 of 0.50302 V both neighbouring codes miss vi_trimmed_typical by a few microvolts.
      - medium
@@ -160,7 +160,7 @@ The circuit that first ended in SIGNOFF PASS was reviewed outside the project's 
      - 212 to 246 uVrms against the stretch row's 100 uVrms. R2, the op-amp's pair and loads, the V_i buffer, the pnp and the mirror shared it, with 178 uVrms of it from 10 kHz to 1 MHz.
      - medium (stretch)
      - A 0.6 to 0.8 kHz low-pass between the tap and the buffers (15.2 MOhm of res_high_po and 15.1 pF), bypassed through start-up and opened about 100 us after ready by a delay charged from a copy of the leg current, and buffers with larger Miller capacitors, degenerated lvt loads and a filtered bias line. vi_noise is met at @NOISE_RANGE@ uVrms.
-     - vi_noise at every locked corner, the model's estimate beside it, startup_vi and startup_vim (1% at 60 us), supply_current, and trim_settle (``signoff sim``, a make-free bench) for the datasheet's wait after each trim code.
+     - vi_noise at every locked corner, the model's estimate beside it, startup_vi and startup_vim (1% at 60 us), supply_current, and the trim_settle bench (run with ``signoff sim``, no row) for the datasheet's wait after each trim code.
    * - D4
      - The comparator clock carried a runt pulse after the last sampled cycle of each phase, so selftest_vi_undisturbed read the runt as a decision and never read the fourth V_im decision.
      - medium
@@ -174,5 +174,5 @@ The circuit that first ended in SIGNOFF PASS was reviewed outside the project's 
    * - D6
      - After a 10 us ramp V_i rose to 0.68 V at ss_cold and up to 0.83 V at sf_hot_hv before it settled.
      - low
-     - The tap filter's bypass and the new start-up bring V_i in without the overshoot. The startup bench prints the peak (vi_peak_v).
-     - startup (vi_peak_v, @VI_PEAK@ V at most at the locked corners).
+     - The new start-up lowers the peak to @PEAK_SS@ V at ss_cold and @PEAK_TT@ V at tt, but V_i still peaks at @PEAK_FF@ V at ff_hot, above the 0.6 V aimed at. A slower gate-line pull raised it (0.67 V with the pull device at L=16, startup, ff_hot), so it stays an open item of the datasheet. The startup bench prints the peak (vi_peak_v).
+     - startup (vi_peak_v, printed at every locked corner).
