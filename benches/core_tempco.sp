@@ -27,7 +27,7 @@ ctrim4 trim4 0 10p
 
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vtap vbp ready bandgap
 
-* input capacitors of the two buffers on the tap
+* capacitance on the tap, which takes no part in this DC sweep
 xcin_vi vtap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcin_vim vtap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -35,7 +35,17 @@ xcin_vim vtap 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xbias nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=12 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xbias_load nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-.nodeset v(xdut.xloop.a)=0.7 v(xdut.xloop.b)=0.7 v(vbp)=0.6
+* DC accuracy
+* At the default reltol of 1e-3 a point may stop 0.5 mV from its solution, and the next point of
+* a temperature sweep then started from there and fell into the start-up latch's balanced point
+* (bandgap alone, tt, -40 C). 1e-5 gives a smooth curve.
+.option reltol=1e-5
+
+* working state, with the start-up let go
+* The start-up's release latch has a balanced DC point with its push still on, where the sweep
+* solved at ff_hot (4992 ppm/C). A supply ramp never stops there.
+.nodeset v(xdut.xloop.a)=0.7 v(xdut.xloop.b)=0.7 v(xdut.xloop.ta)=0.35 v(xdut.xloop.tb)=0.35 v(vbp)=0.6
++ v(ready)={vdd} v(xdut.xloop.xstart.released)={vdd} v(xdut.xloop.xstart.k)=0
 
 * trim search at 27 C on vtap
 .control
@@ -49,12 +59,17 @@ set wr_singlescale
 set wr_vecnames
 save vtap xdut.xloop.a
 
-* sweep the trimmed die, box method in the post script
-dc temp -40 85 5
-wrdata core_tempco.txt v(vtap)
-let vtap_min = minimum(v(vtap))
-let vtap_max = maximum(v(vtap))
-echo "vtap_min_v = $&vtap_min"
-echo "vtap_max_v = $&vtap_max"
+* solve the trimmed die at each temperature, box method in the post script
+* A temperature sweep continues from its last point, and where Newton fails there gmin stepping
+* can settle at the start-up latch's balanced point with the push still on (bandgap alone: tt at
+* -40 C, V(vtap) 0.873 V, and ss_cold at -31 C and -3 C). Each temperature is solved on its own
+* from the working-state nodeset above instead.
+echo "temp vtap" > core_tempco.txt
+foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  option temp=$t
+  op
+  let tap_now = v(vtap)
+  echo "$t $&tap_now" >> core_tempco.txt
+end
 .endc
 .end

@@ -5,6 +5,12 @@
 vsupply vdd 0 {vdd}
 .include include/trim_search.sp
 
+* DC accuracy
+* At the default reltol of 1e-3 a point may stop 0.5 mV from its solution, and the next point of
+* a temperature sweep then started from there and fell into the start-up latch's balanced point
+* (bandgap alone, tt, -40 C). 1e-5 gives a smooth curve.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -22,7 +22,16 @@ cload vtap 0 10p
 xbias nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=12 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xbiasn nb nb 0 0 sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-.nodeset v(xdut.xloop.a)=0.7 v(xdut.xloop.b)=0.7 v(vbp)=0.6
+* DC accuracy
+* At the default reltol of 1e-3 a point may stop 0.5 mV from its solution, and the next point of
+* a temperature sweep then started from there and fell into the start-up latch's balanced point
+* (bandgap alone, tt, -40 C). 1e-5 gives a smooth curve.
+.option reltol=1e-5
+
+* working state, with the start-up let go
+.param guess=0.7
+.nodeset v(xdut.xloop.a)={guess} v(xdut.xloop.b)={guess} v(xdut.xloop.ta)={guess/2} v(xdut.xloop.tb)={guess/2} v(vbp)=0.6
++ v(ready)={vdd} v(xdut.xloop.xstart.released)={vdd} v(xdut.xloop.xstart.k)=0
 
 .control
 set num_threads=1
@@ -36,28 +45,7 @@ let v16 = v(xdut.xloop.t16)
 let vtap27 = v(vtap)
 echo "v16 = $&v16"
 echo "vtap = $&vtap27"
-
-* sweep temperature both ways for the box-method coefficient
-* A DC point that fails Newton falls back on gmin stepping, which can settle where both pnp are
-* off if the die's offset has the wrong sign, and the released start-up does not leave that state
-* in a DC analysis. The sweep is run up and then down, and each temperature keeps the higher of
-* its two V(t16), which is the working state.
-dc temp -40 85 5
-let rising = v(xdut.xloop.t16)
-set rising_plot = $curplot
-dc temp 85 -40 -5
-let v16t = v(xdut.xloop.t16)
-let points = length(v16t)
-let index = 0
-while index lt points
-  let other = {$rising_plot}.rising[points - 1 - index]
-  if other gt v16t[index]
-    let v16t[index] = other
-  end
-  let index = index + 1
-end
-let tc = (maximum(v16t) - minimum(v16t))/mean(v16t)/125*1e6
-echo "tc_ppm = $&tc"
+set v16_value = "$&v16"
 
 * report currents and headroom at the corner temperature
 op
@@ -75,5 +63,28 @@ echo "input_offset_mv = $&offset"
 echo "mirror_vsd = $&mirror_vsd"
 echo "tail_vsd = $&tail_vsd"
 echo "pair_vsd = $&pair_vsd"
+
+* solve each temperature on its own for the box-method coefficient, in the post script
+* A temperature sweep continues from its last point, and where Newton fails there gmin stepping
+* can settle with both pnp off, or at the start-up latch's balanced point with the push still on.
+* Even from the working-state nodeset an operating point landed there at some temperatures at
+* 1.62 V (V(t16) up to 0.79 V), so each is retried from other guesses until ready is high and
+* V(t16) lies within 50 mV of its value at 27 C.
+echo "temp v16" > bandgap_dc_tempco.txt
+foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
+  foreach guess 0.7 0.8 0.6 0.9
+    alterparam guess = $guess
+    reset
+    option temp=$t
+    op
+    let v16_now = v(xdut.xloop.t16)
+    if v(ready) gt 0.9 * v(vdd)
+      if abs(v16_now - $v16_value) lt 0.05
+        break
+      end
+    end
+  end
+  echo "$t $&v16_now" >> bandgap_dc_tempco.txt
+end
 .endc
 .end

@@ -66,7 +66,7 @@ Trim each die once at 27 C, with the pins held as in normal operation, by measur
 2. Measure V_i at the code found and at the code above it, each 1.5 ms after the code is applied, and keep the one nearer 0.500 V.
 3. Burn or store the code and apply it to trim0 to trim4.
 
-The wait is set by the tap filter. After a one-code step V_i is within 0.1 mV of its final value 0.70 ms later at tt (0.85 ms at ss_cold), and after a 7-code step 1.17 ms later (1.40 ms at ss_cold), in the trim_settle bench (`signoff sim signoff/ctia_bias.toml trim_settle --corner tt,ss_cold`, schematic with extracted core). The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. In the `make test` run of the electrical characteristics below (schematic with extracted core), V_i at code 16 was 0.5004 V at tt before trim, the trim search chose code 16 at tt and ff_hot and 15 at ss_cold, and the selftest bench's 30 mismatch samples at tt chose codes from 9 to 21.
+The wait is set by the tap filter. After a one-code step V_i is within 0.1 mV of its final value 0.70 ms later at tt (0.85 ms at ss_cold), and after a 7-code step 1.17 ms later (1.40 ms at ss_cold), in the trim_settle bench (`signoff sim signoff/ctia_bias.toml trim_settle --corner tt,ss_cold`, schematic with extracted core). The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. In the `make test` run of the electrical characteristics below (schematic with extracted core), V_i at code 16 was 0.5004 V at tt before trim, the trim search chose code 16 at every corner, and the selftest bench's 30 mismatch samples at tt chose codes from @CODES_TT@.
 
 ## Self-test
 
@@ -83,7 +83,7 @@ The self-test checks that both outputs lie inside a window of ±1.5% around 0.50
 | V_im sample | 4 | vim to test_pad | as for V_i |
 | done | until the next reset or start | open | off |
 
-st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most 0.020 mV at its decisions and leaves it within 0.010 mV of its earlier value 10 us after it ends.
+st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. The comparator clock carries exactly one pulse in each sampled cycle, eight in a self-test, because the sequencer changes its enable only while clk is low. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most @UNDISTURBED@ mV at its decisions and leaves it within @RECOVERED@ mV of its earlier value 10 us after it ends.
 
 Note that the tester must move rst_n and st_start at least 2 ns after a rising edge of clk, because the flow's timing assumes it.
 
@@ -131,7 +131,7 @@ The self-test sequencer is judged as logic. Its Icarus testbench and reset test 
 
 ## Typical curves
 
-The curves were drawn by tools/datasheet_plots.py from the run folders of `make datasheet` (@DATASHEET_RUN@), which runs the model, psrr, startup, offset, noise and supply_step benches at the three locked corners with the same netlists and seeds as CI.
+The curves were drawn by tools/datasheet_plots.py from the run folders of the same `make test` run (@CI_RUN@). `make datasheet` runs the model, psrr, startup, offset, noise and supply_step benches again at the three corners and redraws them.
 
 V_i against temperature, trimmed at 27 C, at the three corners. The model's points lie within 1.9 mV of the transistors' curves, and within 0.33 mV where both trim to the same code:
 
