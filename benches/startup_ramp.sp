@@ -27,7 +27,9 @@ foreach ms 1 10
     * reference: the same die forced into its working state
     * The operating point can also settle in a half-kicked start-up or in the core's low state,
     * so each is tried from a few guesses and taken only with the start-up released and the tap
-    * near 0.5 V. A die with no such point prints no reference, and the post script fails.
+    * near 0.5 V. A die with no such point prints a reference of 0, which the post script counts
+    * as a 100% error.
+    set found = 0
     foreach guess 0.8 0.7 0.9 0.6
       alterparam guess = $guess
       reset
@@ -39,10 +41,14 @@ foreach ms 1 10
           if tap lt 0.7
             let ramp_ref_v = tap
             print ramp_ref_v
+            set found = 1
             break
           end
         end
       end
+    end
+    if $found = 0
+      echo "ramp_ref_v = 0"
     end
 
     * power up from nothing; the tap 2 ms after the ramp is judged in the post script

@@ -19,6 +19,7 @@ foreach ms 0.01 10
   let step = stop / 6000
   set stop = "$&stop"
   set step = "$&step"
+  set found = 0
   foreach guess 0.8 0.7 0.9 0.6
     alterparam guess = $guess
     reset
@@ -29,10 +30,14 @@ foreach ms 0.01 10
         if tap lt 0.7
           let ramp_ref_v = tap
           print ramp_ref_v
+          set found = 1
           break
         end
       end
     end
+  end
+  if $found = 0
+    echo "ramp_ref_v = 0"
   end
   save vdd ready xdut.xloop.t16
   tran $step $stop

@@ -364,6 +364,15 @@ def test_command_line_ramp_prints_the_worst_the_nominal_dies_and_the_edges(tmp_p
     assert [line for line in lines if line.startswith("ready_edges")] == ["ready_edges = 1"] * 5 + ["ready_edges = 3"]
 
 
+def test_ramp_without_a_working_point_counts_as_a_full_miss():
+    values = {"ramp_ms": [1, 1], "skew_sigma": [0, 4], "ramp_ref_v": [0.5, 0.0], "ramp_end_v": [0.499, 0.488]}
+    cases = measure.ramp_errors(values)
+    assert cases[0][2] == pytest.approx(0.2)
+    assert cases[1][2] == 100.0
+    values["ramp_ref_v"] = [0.0, 0.5]
+    assert [error for _, _, error in measure.ramp_errors(values)] == pytest.approx([100.0, 2.4])
+
+
 def test_ramp_labels_name_short_ramps_in_microseconds():
     assert measure.ramp_label(10) == "10ms"
     assert measure.ramp_label(1) == "1ms"

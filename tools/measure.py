@@ -318,7 +318,9 @@ def ramp_errors(values):
     columns = [values.get(name, []) for name in names]
     if not columns[0] or len({len(column) for column in columns}) != 1:
         raise MeasureError("ramp: " + ", ".join(f"{len(column)} {name}" for name, column in zip(names, columns)))
-    return [(ms, skew, settling_error_pct(reference, [end])) for ms, skew, reference, end in zip(*columns)]
+    # A die whose working point could not be found prints a reference of 0 and counts as a miss.
+    return [(ms, skew, settling_error_pct(reference, [end]) if reference != 0 else 100.0)
+            for ms, skew, reference, end in zip(*columns)]
 
 
 def ramp_label(ms):
