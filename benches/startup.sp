@@ -25,7 +25,9 @@ foreach skew 0 -1 1
 
   * reference: the same die forced into its working state
   * The operating point can also settle in a half-kicked start-up or in the core's low state,
-  * so it is tried from a few guesses and taken only with ready high and V_i near 0.5 V.
+  * so it is tried from a few guesses and taken only with ready high and V_i near 0.5 V. A die
+  * with no such point prints references of 0, which the post script counts as 100% errors.
+  set found = 0
   foreach guess 0.8 0.7 0.9 0.6
     alterparam guess = $guess
     reset
@@ -40,10 +42,16 @@ foreach skew 0 -1 1
           echo "vi_ref_v = $&vi_ref_v"
           echo "vim_ref_v = $&vim_ref_v"
           set vi_ref = "$&vi_ref_v"
+          set found = 1
           break
         end
       end
     end
+  end
+  if $found = 0
+    echo "vi_ref_v = 0"
+    echo "vim_ref_v = 0"
+    set vi_ref = 0
   end
 
   * power up from nothing, errors in the post script; the nominal die then restarts

@@ -232,6 +232,21 @@ def test_restart_needs_exactly_one_reference_and_pair(tmp_path):
         measure.restart_error_pct(measure.printed_values(log))
 
 
+def test_startup_without_a_working_point_counts_as_a_full_miss(tmp_path):
+    values = {"vi_ref_v": [0.5, 0.0], "vi_60_v": [0.499, 0.5], "vi_300_v": [0.5, 0.5]}
+    assert measure.startup_errors(values, "vi") == pytest.approx([0.2, 100.0])
+    values = {"vi_ref_v": [0.0, 0.5], "vi_60_v": [0.5, 0.499], "vi_300_v": [0.5, 0.5]}
+    assert measure.startup_errors(values, "vi") == pytest.approx([100.0, 0.2])
+    assert measure.restart_error_pct({"vi_restart_ref_v": [0.0], "vi_restart_early_v": [0.5],
+                                      "vi_restart_late_v": [0.5]}) == 100.0
+    shutil.copy(CASES / "startup_ready.txt", tmp_path / "startup.txt")
+    (tmp_path / "run.log").write_text(startup_log().replace("vi_ref_v = 0.5", "vi_ref_v = 0", 1))
+    done = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "vi_error_pct = 100\n" in done.stdout
+    assert "turn_on_settled = 0\n" in done.stdout
+
+
 def startup_log(output=0.5, restart=(0.49, 0.5), restart_start=True):
     """A startup bench log with every output at the given value, and the restart's two samples."""
     text = ("vi_ref_v = 0.5\nvim_ref_v = 0.5\n"

@@ -229,7 +229,9 @@ def startup_errors(values, output):
     early, late = values.get(f"{output}_60_v", []), values.get(f"{output}_300_v", [])
     if not references or not len(references) == len(early) == len(late):
         raise MeasureError(f"{output}: {len(references)} references, {len(early)} values at 60 us and {len(late)} at 300 us")
-    return [settling_error_pct(reference, pair) for reference, pair in zip(references, zip(early, late))]
+    # A die whose working point could not be found prints a reference of 0 and counts as a miss.
+    return [settling_error_pct(reference, pair) if reference != 0 else 100.0
+            for reference, pair in zip(references, zip(early, late))]
 
 
 def restart_error_pct(values):
@@ -238,7 +240,7 @@ def restart_error_pct(values):
     early, late = values.get("vi_restart_early_v", []), values.get("vi_restart_late_v", [])
     if not len(reference) == len(early) == len(late) == 1:
         raise MeasureError(f"restart: {len(reference)} references, {len(early)} early and {len(late)} late values, not one each")
-    return settling_error_pct(reference[0], [early[0], late[0]])
+    return settling_error_pct(reference[0], [early[0], late[0]]) if reference[0] != 0 else 100.0
 
 
 def settling_time(times, values, reference, fraction):
@@ -404,7 +406,8 @@ def main(argv):
         if len(restart) != 1 or not values.get("vi_ref_v"):
             raise MeasureError(f"turn-on: {len(restart)} restart_start_us values and no vi_ref_v, not one of each")
         times, vi = read_columns(folder / "startup.txt", ["time", "v(vi)"])
-        turn_on = turn_on_time(times, supply, vi, values["vi_ref_v"][0], restart[0] * 1e-6)
+        reference = values["vi_ref_v"][0]
+        turn_on = turn_on_time(times, supply, vi, reference, restart[0] * 1e-6) if reference != 0 else None
         print(f"turn_on_settled = {0 if turn_on is None else 1}")
         if turn_on is not None:
             print(f"turn_on_us = {turn_on * 1e6:.6g}")
