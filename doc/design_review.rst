@@ -135,7 +135,7 @@ The block bench strongarm_hold also lost its decisions at sf_cold_hv and fs_hot_
 Review for robustness
 ---------------------
 
-The circuit that first ended in SIGNOFF PASS was reviewed outside the project's benches, for its start-up from slow supply ramps, its rejection of the supply as a signal, its noise and its self-test clock. Findings D1 to D6 come from that review, each with the failing case that it showed on the circuit as it then stood. The last column names the rows and runs that now cover each, and the figures are those of @CI_RUN@.
+The circuit that first ended in SIGNOFF PASS was reviewed outside the project's benches, for its start-up from slow supply ramps, its rejection of the supply as a signal, its noise and its self-test clock. Findings D1 to D6 come from that review, each with the failing case that it showed on the circuit as it then stood. The last column names the rows and runs that now cover each, and the figures are those of the CI run of commit 0100c31 (``.ci/run`` on a clean clone with an empty HOME, 28.6 minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -149,17 +149,17 @@ The circuit that first ended in SIGNOFF PASS was reviewed outside the project's 
    * - D1
      - The bandgap alone at fs_hot_lv with the op-amp offset 2 sigma adverse parked after a 10 ms supply ramp (t16 at 0.045 V, 175 nA a leg). Three and four sigma parked the same way, and four sigma on a 1 ms ramp. Once released, the comparator's input device held k at 0.47 V, below the kick enable's threshold, so the kick never fired. The startup bench's 10 us ramp started every die.
      - high
-     - A push into the op-amp's first-stage output that carries the loop through the both-pnp-off region, a release that waits until Q1 has carried several times a copy of the leg current for 10 to 30 us, and a release node pulled up only through a copy of the gate line. The start-up still draws @RELEASE_NA@ nA at most after release. design_notes.rst has the failures met on the way.
+     - A push into the op-amp's first-stage output that carries the loop through the both-pnp-off region, a release that waits until Q1 has carried several times a copy of the leg current for 10 to 30 us, and a release node pulled up only through a copy of the gate line. The start-up still draws 0.047 nA at most after release. design_notes.rst has the failures met on the way.
      - startup_slow_ramp (1 ms and 10 ms ramps, offset at -4, 0 and +4 sigma, every locked corner), startup_slow_ramp_crossed (fs_hot_lv, sf_hot_lv), startup_mismatch and startup_mismatch_release_crossed (30 samples, fs_hot_lv), startup_mismatch_release and startup_mismatch_fast (30 samples, ss_cold), the planted fault startup_slow_ramp_park, and the slow ramp at all sixteen crossings (``make crossings``, recorded in design_notes.rst).
    * - D2
      - V_i's supply rejection was 70 dB at 1 Hz, 26 dB at 1 kHz, 6 dB at 10 kHz and -1.3 dB at 40 kHz (ff_hot). A step from 1.98 V to 1.62 V with 1 us edges took V_i to 0.166 V for about 130 us. The Miller network put Cc dVdd/dt into the op-amp's first-stage output, which is referenced to vss.
      - high
-     - The compensation is a shunt network from the first-stage output to vss, so the gate line is held only by impedances referenced to vdd. The loop keeps @BANDGAP_PM@ degrees of margin at least, and the buffers @BUFFER_PM@. The tap filter (D3) also filters the tap's residue above about 1 kHz.
-     - psrr_band_min (@PSRR_BAND@ dB at least, every locked corner), psrr_dc, psrr_1mhz, supply_step and supply_step_vim (10 us edges, @STEP_PCT@% at most), the printed 1 us figure (@STEP_1US@ mV at most), and the loop rows.
+     - The compensation is a shunt network from the first-stage output to vss, so the gate line is held only by impedances referenced to vdd. The loop keeps 58.3 degrees of margin at least, and the buffers 75.7. The tap filter (D3) also filters the tap's residue above about 1 kHz.
+     - psrr_band_min (46.5 dB at least, every locked corner), psrr_dc, psrr_1mhz, supply_step and supply_step_vim (10 us edges, 0.074% at most), the printed 1 us figure (0.87 mV at most), and the loop rows.
    * - D3
      - 212 to 246 uVrms against the stretch row's 100 uVrms. R2, the op-amp's pair and loads, the V_i buffer, the pnp and the mirror shared it, with 178 uVrms of it from 10 kHz to 1 MHz.
      - medium (stretch)
-     - A 0.6 to 0.8 kHz low-pass between the tap and the buffers (15.2 MOhm of res_high_po and 15.1 pF), bypassed through start-up and opened about 100 us after ready by a delay charged from a copy of the leg current, and buffers with larger Miller capacitors, degenerated lvt loads and a filtered bias line. vi_noise is met at @NOISE_RANGE@ uVrms.
+     - A 0.6 to 0.8 kHz low-pass between the tap and the buffers (15.2 MOhm of res_high_po and 15.1 pF), bypassed through start-up and opened about 100 us after ready by a delay charged from a copy of the leg current, and buffers with larger Miller capacitors, degenerated lvt loads and a filtered bias line. vi_noise is met at 74.9 to 86.9 uVrms.
      - vi_noise at every locked corner, the model's estimate beside it, startup_vi and startup_vim (1% at 60 us), supply_current, and the trim_settle bench (run with ``signoff sim``, no row) for the datasheet's wait after each trim code.
    * - D4
      - The comparator clock carried a runt pulse after the last sampled cycle of each phase, so selftest_vi_undisturbed read the runt as a decision and never read the fourth V_im decision.
@@ -174,5 +174,5 @@ The circuit that first ended in SIGNOFF PASS was reviewed outside the project's 
    * - D6
      - After a 10 us ramp V_i rose to 0.68 V at ss_cold and up to 0.83 V at sf_hot_hv before it settled.
      - low
-     - The new start-up lowers the peak to @PEAK_SS@ V at ss_cold and @PEAK_TT@ V at tt, but V_i still peaks at @PEAK_FF@ V at ff_hot, above the 0.6 V aimed at. A slower gate-line pull raised it (0.67 V with the pull device at L=16, startup, ff_hot), so it stays an open item of the datasheet. The startup bench prints the peak (vi_peak_v).
+     - The new start-up lowers the peak to 0.52 V at ss_cold and 0.55 V at tt, but V_i still peaks at 0.65 V at ff_hot, above the 0.6 V aimed at. A slower gate-line pull raised it (0.67 V with the pull device at L=16, startup, ff_hot), so it stays an open item of the datasheet. The startup bench prints the peak (vi_peak_v).
      - startup (vi_peak_v, printed at every locked corner).

@@ -24,13 +24,13 @@ The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistor
 
 ## Results
 
-The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test` (@CI_RUN@), which ends in @VERDICT@. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the typical figures and the curves.
+The table gives the worst figure of each row over the locked corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and the 30-sample mismatch runs, from `signoff run signoff/ctia_bias.toml` in `make test` (the CI run of commit 0100c31 (`.ci/run` on a clean clone with an empty HOME, 28.6 minutes on 8 cores)), which ends in SIGNOFF PASS. Every bench simulates the bandgap core as drawn and extracted (build/gds/bandgap_core.gds, capacitance only) and every other block as its schematic, which the table calls extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the typical figures and the curves.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
 | V_i after trim, typical (vi_trimmed_typical) | at most 1 mV | 0.45 mV | tt | extracted core |
 | V_i after trim, every corner (vi_trimmed_corners) | at most 1% | 0.097% | ff_hot | extracted core |
-| V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 23.5 ppm/C | ff_hot | extracted core |
+| V_i temperature coefficient, box method (vi_tempco) | at most 60 ppm/C | 24.3 ppm/C | ff_hot | extracted core |
 | \|V_im - V_i\| before trim (vim_vi_difference) | at most 10 mV | below 0.00001 mV (identical buffers) | every corner | extracted core |
 | \|V_im - V_i\|, mismatch (vim_vi_difference_mismatch) | at most 10 mV | 1.13 mV | tt, sample 3 | extracted core |
 | supply rejection at DC (psrr_dc) | at least 50 dB | 70.3 dB | tt | extracted core |
@@ -44,9 +44,9 @@ The table gives the worst figure of each row over the locked corners (tt 1.8 V 2
 | noise on V_i, 1 Hz to 1 MHz (vi_noise, stretch) | at most 100 uVrms | 86.9 uVrms | ff_hot | extracted core, .noise |
 | sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | RTL |
 | sequencer route violations | 0 | 0 | sky130hd | routed |
-| sequencer setup and hold slack, 5% derate, 100 ns clock | at least 0 ns | setup @SETUP_SLOW@ ns (slow), hold @HOLD_FAST@ ns (fast) | slow and fast corners | routed |
+| sequencer setup and hold slack, 5% derate, 100 ns clock | at least 0 ns | setup 28.0 ns (slow), hold 0.16 ns (fast) | slow and fast corners | routed |
 
-The trimmed code is 16 at every corner, with V_i at code 16 of 0.5004 V before trim at tt. The model's trimmed tempco is 20.5 to 23.5 ppm/C against the transistors' 17.4 to 23.5 ppm/C, and its noise estimate is 57.5 to 81.9 uVrms against .noise's 74.9 to 86.9 uVrms. At ss_cold the model trims to code 15 and the transistors to 16, which sets model_agreement's 1.89 mV.
+The trimmed code is 16 at every corner, with V_i at code 16 of 0.5004 V before trim at tt. The model's trimmed tempco is 20.5 to 23.5 ppm/C against 18.9 to 23.5 ppm/C from the model bench's transistor sweep (19.8 to 24.3 ppm/C in the tempco bench), and its noise estimate is 57.5 to 81.9 uVrms against .noise's 74.9 to 86.9 uVrms. At ss_cold the model trims to code 15 and the transistors to 16, which sets model_agreement's 1.89 mV.
 
 The project adds rows of its own in the same configuration:
 
@@ -59,21 +59,21 @@ The project adds rows of its own in the same configuration:
 | lowest V_i supply rejection from 1 Hz to 1 MHz (psrr_band_min) | at least 30 dB | 46.5 dB | ff_hot |
 | V_i and V_im through supply steps to the other end of 1.62 to 1.98 V and back, 10 us edges (supply_step, supply_step_vim) | at most 1% | 0.074% | ss_cold |
 | V_i moved by the self-test, at its decisions (selftest_vi_undisturbed) | at most 0.3 mV | 0.013 mV | ff_hot |
-| V_i 10 us after the self-test ends (selftest_vi_recovered) | at most 0.3 mV | 0.0024 mV | tt, mismatch |
+| V_i 10 us after the self-test ends (selftest_vi_recovered) | at most 0.3 mV | 0.0007 mV | ff_hot |
 | comparator clock pulses in a self-test (selftest_clock_pulses) | exactly 8 | 8 | every corner |
 | self-test flags V_i and then V_im overloaded by 10 kOhm (selftest_flags_overload and its mismatch twin) | 1 | 1 | every corner and all 30 samples |
 | core node a in offset, psrr and supply_step (offset_core_state, psrr_core_state, supply_step_core_state) | 0.5 to 0.9 V | 0.569 to 0.800 V | ff_hot, ss_cold |
 | V_i and ready in every offset sample (offset_vi_mismatch, offset_ready_mismatch) | 0.45 to 0.55 V, at least 1.4 V | 0.489 to 0.515 V, ready high | ss_cold, 30 samples a corner |
 | \|V_im - V_i\|, mismatch at ss_cold and ff_hot | at most 10 mV | 1.14 mV | ff_hot, sample 3 |
-| preamp gain and pair headroom (preamp_gain, preamp_headroom) | at least 7, at least 0.2 V | @PREAMP@ | ff_hot |
+| preamp gain and pair headroom (preamp_gain, preamp_headroom) | at least 7, at least 0.2 V | 9.5, 0.42 V | ff_hot |
 
 Four planted faults are caught. A mirror leg drawn at half length (tests/faults/mirror_leg_short.patch) doubles the model's mirror ratio and fails vi_trimmed_typical, a start-up kick held off fails startup_vi, and a sequencer that reads the flags in the settle cycles fails sequencer_bench. In signoff/crossed.toml, the start-up put back as it was before its slow-ramp repair parks after a 10 ms ramp and fails startup_slow_ramp_crossed. The core's layout fault is in its own configuration.
 
-The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match of 187 devices, and a box tempco of the trimmed tap of @CORE_TEMPCO@ ppm/C at most (extracted) against 60 ppm/C. The drawn core is 361 um by 42.5 um (15,355 um2).
+The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match of 187 devices, and a box tempco of the trimmed tap of 25.0 ppm/C at most (extracted) against 60 ppm/C. The drawn core is 361 um by 42.5 um (15,355 um2).
 
-signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V, sf hot at 1.62 V), and ends in @CROSSED_VERDICT@. Its worst figures are @CROSSED_FIGURES@.
+signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V, sf hot at 1.62 V), and ends in SIGNOFF PASS. Its worst figures are a tempco of 23.9 ppm/C (ff_hot_lv), a trimmed error of 0.31% (fs_hot_hv), a start-up error of 0.104% (ff_hot_highres), a slow-ramp error of 0.019% (sf_hot_lv), 0.22 V across the op-amp's input pair (fs_hot_lv) and a preamp gain of 8.9 (fs_hot_lv). Each of its 30 slow-ramp mismatch samples at fs_hot_lv settles within 0.015% and lets go exactly once.
 
-The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). The item still open in signoff/pending is the sequencer's flow bench, which takes @FLOW_CPU@ of CPU against the 2-minute budget of a bench run.
+The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). The item still open in signoff/pending is the sequencer's flow bench, which takes 218 s of user and 17 s of system CPU of CPU against the 2-minute budget of a bench run.
 
 ## Ports
 

@@ -66,7 +66,7 @@ Trim each die once at 27 C, with the pins held as in normal operation, by measur
 2. Measure V_i at the code found and at the code above it, each 1.5 ms after the code is applied, and keep the one nearer 0.500 V.
 3. Burn or store the code and apply it to trim0 to trim4.
 
-The wait is set by the tap filter. After a one-code step V_i is within 0.1 mV of its final value 0.70 ms later at tt (0.85 ms at ss_cold), and after a 7-code step 1.17 ms later (1.40 ms at ss_cold), in the trim_settle bench (`signoff sim signoff/ctia_bias.toml trim_settle --corner tt,ss_cold`, schematic with extracted core). The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. In the `make test` run of the electrical characteristics below (schematic with extracted core), V_i at code 16 was 0.5004 V at tt before trim, the trim search chose code 16 at every corner, and the selftest bench's 30 mismatch samples at tt chose codes from @CODES_TT@.
+The wait is set by the tap filter. After a one-code step V_i is within 0.1 mV of its final value 0.70 ms later at tt (0.85 ms at ss_cold), and after a 7-code step 1.17 ms later (1.40 ms at ss_cold), in the trim_settle bench (`signoff sim signoff/ctia_bias.toml trim_settle --corner tt,ss_cold`, schematic with extracted core). The taps span about -6.4% to +6.0% around code 16 in steps of 0.4% (about 2 mV), so the residue after trim is at most half a step. In the `make test` run of the electrical characteristics below (schematic with extracted core), V_i at code 16 was 0.5004 V at tt before trim, the trim search chose code 16 at every corner, and the selftest bench's 30 mismatch samples at tt chose codes from 9 to 21.
 
 ## Self-test
 
@@ -83,19 +83,19 @@ The self-test checks that both outputs lie inside a window of ±1.5% around 0.50
 | V_im sample | 4 | vim to test_pad | as for V_i |
 | done | until the next reset or start | open | off |
 
-st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. The comparator clock carries exactly one pulse in each sampled cycle, eight in a self-test, because the sequencer changes its enable only while clk is low. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most @UNDISTURBED@ mV at its decisions and leaves it within @RECOVERED@ mV of its earlier value 10 us after it ends.
+st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. The comparator clock carries exactly one pulse in each sampled cycle, eight in a self-test, because the sequencer changes its enable only while clk is low. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most 0.013 mV at its decisions and leaves it within 0.0007 mV of its earlier value 10 us after it ends.
 
 Note that the tester must move rst_n and st_start at least 2 ns after a rising edge of clk, because the flow's timing assumes it.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/ctia_bias.toml` in `make test` (@CI_RUN@), at the three locked corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors), and from 30-sample mismatch runs with fixed seeds. Every bench simulates the bandgap core as drawn and extracted (capacitance only) and every other block as its schematic, which the table calls extracted core. Min and max are the extremes over the corners, or over the samples where the conditions say so. Typ is tt. The model's figures are marked as such.
+The figures come from `signoff run signoff/ctia_bias.toml` in `make test` (the CI run of commit 0100c31 (`.ci/run` on a clean clone with an empty HOME, 28.6 minutes on 8 cores)), at the three locked corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors) and ff_hot (1.98 V, 85 C, low resistors and capacitors), and from 30-sample mismatch runs with fixed seeds. Every bench simulates the bandgap core as drawn and extracted (capacitance only) and every other block as its schematic, which the table calls extracted core. Min and max are the extremes over the corners, or over the samples where the conditions say so. Typ is tt. The model's figures are marked as such.
 
 | parameter | conditions | min | typ | max | limit | source |
 |---|---|---|---|---|---|---|
 | \|V_i - 0.5 V\| after trim | tt, 27 C | | 0.45 mV | | at most 1 mV | extracted core |
 | \|V_i - 0.5 V\| after trim at 27 C, at the corner's temperature | every corner | 0.049% (ss_cold) | 0.089% | 0.097% (ff_hot) | at most 1% | extracted core |
-| V_i temperature coefficient, box method, trimmed | -40 C to 85 C | 17.4 ppm/C (ss_cold) | 20.9 ppm/C | 23.5 ppm/C (ff_hot) | at most 60 ppm/C | extracted core |
+| V_i temperature coefficient, box method, trimmed | -40 C to 85 C | 19.8 ppm/C (ss_cold) | 21.7 ppm/C | 24.3 ppm/C (ff_hot) | at most 60 ppm/C | extracted core |
 | V_i temperature coefficient, box method, trimmed | -40 C to 85 C | 20.5 ppm/C (ss_cold) | 21.2 ppm/C | 23.5 ppm/C (ff_hot) | | model |
 | \|V_im - V_i\| before trim | every corner, no mismatch | | below 0.00001 mV | | at most 10 mV | extracted core |
 | \|V_im - V_i\| before trim | 30 samples each at tt, ss_cold and ff_hot | 0.0065 mV | | 1.14 mV | at most 10 mV | extracted core |
@@ -109,7 +109,7 @@ The figures come from `signoff run signoff/ctia_bias.toml` in `make test` (@CI_R
 | V_i through the same supply steps | 1 us edges | | 0.39 mV | 0.87 mV (ff_hot) | | extracted core |
 | start-up error of V_i and V_im | 50 us after a 10 us ramp, nominal die and dies skewed by 3 sigma | 0.022% (ff_hot) | 0.043% | 0.101% (ss_cold) | at most 1% | extracted core |
 | turn-on time of V_i to 0.1% | from the end of a 10 us ramp, nominal die | 40 us (ff_hot) | 44 us | 57 us (ss_cold) | | extracted core |
-| peak of V_i during start-up | 10 us ramp, nominal die and dies skewed by 3 sigma | 0.515 V (ss_cold) | 0.551 V | 0.648 V (ff_hot) | | extracted core |
+| peak of V_i during start-up | 10 us ramp, the largest of the nominal die and the dies skewed by 3 sigma | 0.516 V (ss_cold) | 0.551 V | 0.648 V (ff_hot) | aim at most 0.6 V | extracted core |
 | start-up error of the tap, bandgap alone | 2 ms after 1 ms and 10 ms ramps, op-amp offset at -4, 0 and +4 sigma | | 0.034% | 0.034% (tt) | at most 1% | extracted core |
 | start-up error of the tap, bandgap alone | 2 ms after 10 us and 10 ms ramps, 30 samples at ss_cold | | | 0.00009% | at most 1% | extracted core |
 | start-up current after release | | | 0.0007 nA | 0.047 nA (ff_hot) | at most 1 nA | extracted core |
@@ -127,17 +127,17 @@ The noise bench runs .noise at code 16 without a trim, which is also the trimmed
 
 The model's trimmed code at ss_cold is 15 where the transistors choose 16, because V_i at code 16 lies close to half a step above 0.5 V there. The two trimmed curves then lie about one step apart, which is the 1.89 mV above.
 
-The self-test sequencer is judged as logic. Its Icarus testbench and reset test report 0 failures and 0 outputs that are unknown after reset. Through the kit's stock OpenROAD flow on sky130hd, it routes with 0 violations. With the clock constrained at 100 ns and a 5% derate, its worst setup slack is @SETUP_SLOW@ ns at the slow corner (ss, 100 C, 1.60 V) and @SETUP_FAST@ ns at the fast corner (ff, -40 C, 1.95 V), and its worst hold slack is @HOLD_SLOW@ ns and @HOLD_FAST@ ns. The setup slack includes the half-cycle path into the falling-edge flip-flop that gates the comparator clock.
+The self-test sequencer is judged as logic. Its Icarus testbench and reset test report 0 failures and 0 outputs that are unknown after reset. Through the kit's stock OpenROAD flow on sky130hd, it routes with 0 violations. With the clock constrained at 100 ns and a 5% derate, its worst setup slack is 28.0 ns at the slow corner (ss, 100 C, 1.60 V) and 29.2 ns at the fast corner (ff, -40 C, 1.95 V), and its worst hold slack is 0.64 ns and 0.16 ns. The setup slack includes the half-cycle path into the falling-edge flip-flop that gates the comparator clock.
 
 ## Typical curves
 
-The curves were drawn by tools/datasheet_plots.py from the run folders of the same `make test` run (@CI_RUN@). `make datasheet` runs the model, psrr, startup, offset, noise and supply_step benches again at the three corners and redraws them.
+The curves were drawn by tools/datasheet_plots.py from the run folders of the same `make test` run (the CI run of commit 0100c31 (`.ci/run` on a clean clone with an empty HOME, 28.6 minutes on 8 cores)). `make datasheet` runs the model, psrr, startup, offset, noise and supply_step benches again at the three corners and redraws them.
 
 V_i against temperature, trimmed at 27 C, at the three corners. The model's points lie within 1.9 mV of the transistors' curves, and within 0.33 mV where both trim to the same code:
 
 ![V_i against temperature](datasheet/vi_temperature.png)
 
-Supply rejection of V_i with the 20 pF load. The tap filter takes the bandgap's residue off V_i above about 1 kHz. The lowest rejection, 46 to 50 dB, lies between 56 and 63 kHz, and at ss_cold the rejection is about 50 dB from 1 kHz up:
+Supply rejection of V_i with the 20 pF load. The tap filter takes the bandgap's residue off V_i above about 1 kHz. The lowest rejection, 46 to 50 dB, lies between 56 and 63 kHz. At ss_cold the rejection falls from 73 dB to about 50 dB between 30 Hz and 1 kHz and stays there:
 
 ![Supply rejection](datasheet/psrr.png)
 
