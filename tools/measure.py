@@ -223,15 +223,19 @@ def printed_values(path):
     return found
 
 
+def forced_error_pct(reference, values):
+    """settling_error_pct against a forced working point. A bench that found no working point prints
+    a reference of 0, which counts as a full miss."""
+    return settling_error_pct(reference, values) if reference != 0 else 100.0
+
+
 def startup_errors(values, output):
     """Error in percent of each ramp of one output, against that ramp's forced working point."""
     references = values.get(f"{output}_ref_v", [])
     early, late = values.get(f"{output}_60_v", []), values.get(f"{output}_300_v", [])
     if not references or not len(references) == len(early) == len(late):
         raise MeasureError(f"{output}: {len(references)} references, {len(early)} values at 60 us and {len(late)} at 300 us")
-    # A die whose working point could not be found prints a reference of 0 and counts as a miss.
-    return [settling_error_pct(reference, pair) if reference != 0 else 100.0
-            for reference, pair in zip(references, zip(early, late))]
+    return [forced_error_pct(reference, pair) for reference, pair in zip(references, zip(early, late))]
 
 
 def restart_error_pct(values):
@@ -240,7 +244,11 @@ def restart_error_pct(values):
     early, late = values.get("vi_restart_early_v", []), values.get("vi_restart_late_v", [])
     if not len(reference) == len(early) == len(late) == 1:
         raise MeasureError(f"restart: {len(reference)} references, {len(early)} early and {len(late)} late values, not one each")
-    return settling_error_pct(reference[0], [early[0], late[0]]) if reference[0] != 0 else 100.0
+    return forced_error_pct(reference[0], [early[0], late[0]])
+
+
+class NeverSettles(MeasureError):
+    pass
 
 
 def settling_time(times, values, reference, fraction):
@@ -257,7 +265,7 @@ def settling_time(times, values, reference, fraction):
         return times[0]
     last = outside[-1]
     if last == len(values) - 1:
-        raise MeasureError("the values never settle inside the band")
+        raise NeverSettles("the values never settle inside the band")
     # interpolate the crossing into the band after the last point outside it
     t0, t1 = times[last], times[last + 1]
     e0, e1 = abs(values[last] - reference), abs(values[last + 1] - reference)
@@ -282,10 +290,8 @@ def turn_on_time(times, supply, values, reference, until, fraction=1e-3):
     ramp_end = next(times[k] for k in window if supply[k] >= 0.999 * final)
     try:
         settled = settling_time([times[k] for k in window], [values[k] for k in window], reference, fraction)
-    except MeasureError as error:
-        if "never settle" in str(error):
-            return None
-        raise
+    except NeverSettles:
+        return None
     return max(0.0, settled - ramp_end)
 
 
@@ -320,9 +326,7 @@ def ramp_errors(values):
     columns = [values.get(name, []) for name in names]
     if not columns[0] or len({len(column) for column in columns}) != 1:
         raise MeasureError("ramp: " + ", ".join(f"{len(column)} {name}" for name, column in zip(names, columns)))
-    # A die whose working point could not be found prints a reference of 0 and counts as a miss.
-    return [(ms, skew, settling_error_pct(reference, [end]) if reference != 0 else 100.0)
-            for ms, skew, reference, end in zip(*columns)]
+    return [(ms, skew, forced_error_pct(reference, [end])) for ms, skew, reference, end in zip(*columns)]
 
 
 def ramp_label(ms):
@@ -396,7 +400,7 @@ def main(argv):
             for error in startup_errors(values, output):
                 print(f"{output}_error_pct = {error:.6g}")
         print(f"restart_error_pct = {restart_error_pct(values):.6g}")
-        times, supply, ready = read_columns(folder / "startup.txt", ["time", "v(vdd)", "v(xdut.ready)"])
+        times, supply, ready, vi = read_columns(folder / "startup.txt", ["time", "v(vdd)", "v(xdut.ready)", "v(vi)"])
         edges, first_rise = ready_edges(times, supply, ready)
         if first_rise is not None:
             print(f"ready_rise_us = {first_rise * 1e6:.6g}")
@@ -405,7 +409,6 @@ def main(argv):
         restart = values.get("restart_start_us", [])
         if len(restart) != 1 or not values.get("vi_ref_v"):
             raise MeasureError(f"turn-on: {len(restart)} restart_start_us values and no vi_ref_v, not one of each")
-        times, vi = read_columns(folder / "startup.txt", ["time", "v(vi)"])
         reference = values["vi_ref_v"][0]
         turn_on = turn_on_time(times, supply, vi, reference, restart[0] * 1e-6) if reference != 0 else None
         print(f"turn_on_settled = {0 if turn_on is None else 1}")
