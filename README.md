@@ -2,7 +2,7 @@
 
 This IP is the column-readout bias reference of a star-tracker CMOS image sensor on SKY130. It delivers the photodiode bias V_i of 0.500 V to the CTIA pixels and, beside it, the guard bias V_im that drives the middle node of every T-type reset switch and must stay within 10 mV of V_i. Both come from one trimmed tap of a sub-1 V current-mode (Banba) bandgap, through two identical unity-gain buffers that each drive 20 pF. The supply is 1.62 to 1.98 V and the range is -40 to 85 C.
 
-The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. The op-amp's compensation returns to vss, so the mirror's gate line follows vdd at every frequency. A self-biased start-up pushes the loop until Q1 carries a copy of the leg current, lets go once Q1 has carried several times that copy for some tens of microseconds, raises ready, and then draws no current. It kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. The tap reaches both buffers through a low-pass of about 0.7 kHz (15.2 MOhm and 15.1 pF), which is bypassed through start-up and opens about 100 us after ready. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so starting or ending a test leaves V_i alone. A SystemVerilog sequencer steps the mux and latches pass or fail.
+The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. The op-amp's compensation returns to vss, so the mirror's gate line follows vdd at every frequency. A self-biased start-up pushes the loop until Q1 carries a copy of the leg current, lets go once Q1 has carried several times that copy for some tens of microseconds, raises ready, and then draws no current. It kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. The tap reaches both buffers through a low-pass of about 0.7 kHz (15.2 MOhm and 15.1 pF), which is bypassed through start-up and opens about 100 us after ready. The start-up figures hold for a supply that ramps up from 0 V. A dip below 1.62 V that stops the core without resetting the start-up leaves the filter's bypass open, so V_i then returns with the filter's time constant of about 230 us rather than at the start-up's pace. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so the preamps leave V_i alone. Closing the mux shares test_pad's charge with the output that it selects, so V_i or V_im steps briefly at the start of its phase. A SystemVerilog sequencer steps the mux and latches pass or fail.
 
 ```
  vdd --+-- bandgap (core, op-amp, start-up, mirror) -- tap_string -- trim_mux <-- trim[4:0]

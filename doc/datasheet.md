@@ -56,7 +56,7 @@ In the field, hold the pins as follows.
 
 The supply current in this mode is 52.8 uA at tt, 1.8 V and 27 C.
 
-After a supply ramp of 10 us, V_i is within 0.1% of its final value 44 us after the ramp ends at tt (57 us at ss_cold, 40 us at ff_hot). From slower ramps, 1 ms and 10 ms, V_i is settled 2 ms after the ramp ends at every corner.
+After a supply ramp of 10 us, V_i is within 0.1% of its final value 44 us after the ramp ends at tt (57 us at ss_cold, 40 us at ff_hot). From slower ramps, 1 ms and 10 ms, V_i is settled 2 ms after the ramp ends at every corner. These figures hold for a supply that ramps up from 0 V. A dip below 1.62 V that stops the core without resetting the start-up leaves the filter's bypass open, so V_i then returns with the filter's time constant of about 230 us rather than at the start-up's pace.
 
 ## Trim procedure
 
@@ -83,7 +83,7 @@ The self-test checks that both outputs lie inside a window of ±1.5% around 0.50
 | V_im sample | 4 | vim to test_pad | as for V_i |
 | done | until the next reset or start | open | off |
 
-st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. The comparator clock carries exactly one pulse in each sampled cycle, eight in a self-test, because the sequencer changes its enable only while clk is low. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most 0.013 mV at its decisions and leaves it within 0.0007 mV of its earlier value 10 us after it ends.
+st_done rises about 44 clock cycles after the rising edge of st_start (48.1 us into the benches, whose start comes at 4 us), and st_pass is high only if no flag was seen in any of the eight sampled cycles. The comparator clock carries exactly one pulse in each sampled cycle, eight in a self-test, because the sequencer changes its enable only while clk is low. A new rising edge of st_start restarts the sequence, and a low rst_n aborts it. The self-test moves V_i by at most 0.013 mV at its decisions and leaves it within 0.0007 mV of its earlier value 10 us after it ends. Closing the mux shares test_pad's charge with the output that it selects, so V_i or V_im steps briefly at the start of its phase.
 
 Note that the tester must move rst_n and st_start at least 2 ns after a rising edge of clk, because the flow's timing assumes it.
 
