@@ -73,7 +73,7 @@ The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in S
 
 signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V, sf hot at 1.62 V), and ends in SIGNOFF PASS. Its worst figures are a tempco of 23.9 ppm/C (ff_hot_lv), a trimmed error of 0.31% (fs_hot_hv), a start-up error of 0.104% (ff_hot_highres), a slow-ramp error of 0.019% (sf_hot_lv), 0.22 V across the op-amp's input pair (fs_hot_lv) and a preamp gain of 8.9 (fs_hot_lv). Each of its 30 slow-ramp mismatch samples at fs_hot_lv settles within 0.015% and lets go exactly once.
 
-The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). These items are still open in signoff/pending, which CI prints. The sequencer's flow bench takes 218 s of user and 17 s of system CPU against the 2-minute budget of a bench run, and the whole CI run took 28.6 and 35.9 minutes in two runs on 8 cores against the 30-minute aim. The locked rows of the drawn mirror, bandgap op-amp and buffer op-amp wait for their layouts. No row yet judges V_i of the whole circuit after a 1 ms ramp or a supply dip, the model against the transistors at one trim code, or each temperature point's working state, and one start-up device (xmuk) is outside the kit's model range at ss.
+The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). These items are still open in signoff/pending, which CI prints. The sequencer's flow bench takes 218 s of user and 17 s of system CPU against the 2-minute budget of a bench run, and the whole CI run took 28.6, 35.9 and 21.3 minutes in three runs on 8 cores against the 30-minute aim. The locked rows of the drawn mirror, bandgap op-amp and buffer op-amp wait for their layouts. No row yet judges V_i of the whole circuit after a 1 ms ramp or a supply dip, the model against the transistors at one trim code, or each temperature point's working state, and one start-up device (xmuk) is outside the kit's model range at ss.
 
 ## Ports
 
