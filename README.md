@@ -2,7 +2,7 @@
 
 This IP is the column-readout bias reference of a star-tracker CMOS image sensor on SKY130. It delivers the photodiode bias V_i of 0.500 V to the CTIA pixels and, beside it, the guard bias V_im that drives the middle node of every T-type reset switch and must stay within 10 mV of V_i. Both come from one trimmed tap of a sub-1 V current-mode (Banba) bandgap, through two identical unity-gain buffers that each drive 20 pF. The supply is 1.62 to 1.98 V and the range is -40 to 85 C.
 
-The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. The op-amp's compensation returns to vss, so the mirror's gate line follows vdd at every frequency. A self-biased start-up pushes the loop until Q1 carries a copy of the leg current, lets go once Q1 has carried several times that copy for some tens of microseconds, raises ready, and then draws no current. It kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. The tap reaches both buffers through a low-pass of about 0.7 kHz (15.2 MOhm and 15.1 pF), which is bypassed through start-up and opens about 100 us after ready. The start-up figures hold for a supply that ramps up from 0 V. A dip below 1.62 V that stops the core without resetting the start-up leaves the filter's bypass open, so V_i then returns with the filter's time constant of about 230 us rather than at the start-up's pace. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so the preamps leave V_i alone. Closing the mux shares test_pad's charge with the output that it selects, so V_i or V_im steps briefly at the start of its phase. A SystemVerilog sequencer steps the mux and latches pass or fail.
+The bandgap uses a 1:8 pnp_05v5 pair. Each V_BE is split by res_high_po resistors, so the op-amp senses about half a V_BE and its common mode stays inside the headroom at ss and -40 C. The op-amp's compensation returns to vss, so the mirror's gate line follows vdd at every frequency. A self-biased start-up pushes the loop until Q1 carries a copy of the leg current, lets go once Q1 has carried several times that copy for some tens of microseconds, raises ready, and then draws no current. It kicks again if the core ever falls to zero current. The summed current flows into a 32-tap res_high_po string, and a 5-bit trim in 0.4% steps, set once per die at 27 C through pins, picks the tap. The tap reaches both buffers through a low-pass of about 0.7 kHz (15.2 MOhm and 15.1 pF), which is bypassed through start-up and opens about 100 us after ready. The start-up figures hold for a supply that ramps up from 0 V. A dip below 1.62 V that stops the core without resetting the start-up leaves the filter's bypass open, so V_i then returns with the filter's time constant of about 230 us (15.2 MOhm times 15.1 pF) rather than at the start-up's pace. For production test, a transmission-gate mux brings either output to test_pad, where two clocked StrongARM comparators behind preamps check it against thresholds that the tester forces at 0.5075 V and 0.4925 V. Each preamp's tail current runs at all times and is steered into its input pair only during a self-test, so the preamps leave V_i alone. Closing the mux shares test_pad's charge with the output that it selects, so V_i or V_im steps briefly at the start of its phase. A SystemVerilog sequencer steps the mux and latches pass or fail.
 
 ```
  vdd --+-- bandgap (core, op-amp, start-up, mirror) -- tap_string -- trim_mux <-- trim[4:0]
@@ -73,7 +73,7 @@ The core's own configuration, `signoff run signoff/bandgap_core.toml`, ends in S
 
 signoff/crossed.toml holds each crossing of the specification's ranges that once failed (the kit's fs section hot and cold at both supplies, ff hot at 1.62 V and against high resistors, sf cold at 1.98 V, sf hot at 1.62 V), and ends in SIGNOFF PASS. Its worst figures are a tempco of 23.9 ppm/C (ff_hot_lv), a trimmed error of 0.31% (fs_hot_hv), a start-up error of 0.104% (ff_hot_highres), a slow-ramp error of 0.019% (sf_hot_lv), 0.22 V across the op-amp's input pair (fs_hot_lv) and a preamp gain of 8.9 (fs_hot_lv). Each of its 30 slow-ramp mismatch samples at fs_hot_lv settles within 0.015% and lets go exactly once.
 
-The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). These items are still open in signoff/pending, which CI prints. The sequencer's flow bench takes 218 s of user and 17 s of system CPU against the 2-minute budget of a bench run, and the whole CI run took 28.6, 35.9 and 21.3 minutes in three runs on 8 cores against the 30-minute aim. The locked rows of the drawn mirror, bandgap op-amp and buffer op-amp wait for their layouts. No row yet judges V_i of the whole circuit after a 1 ms ramp or a supply dip, the model against the transistors at one trim code, or each temperature point's working state, and one start-up device (xmuk) is outside the kit's model range at ss.
+The robustness findings D1 to D6, with the rows and runs that cover each, are in [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in [doc/design_notes.rst](doc/design_notes.rst). These items are still open in signoff/pending, which CI prints. The sequencer's flow bench takes 218 s of user and 17 s of system CPU against the 2-minute budget of a bench run, and the whole CI run took 28.6, 35.9 and 21.3 minutes on 8 cores (clean clones of commits 0100c31, 3a481ff and dd4407d) against the 30-minute aim. The locked rows of the drawn mirror, bandgap op-amp and buffer op-amp wait for their layouts. No row yet judges V_i of the whole circuit after a 1 ms ramp or a supply dip, the model against the transistors at one trim code, or each temperature point's working state, and one start-up device (xmuk) is outside the kit's model range at ss.
 
 ## Ports
 

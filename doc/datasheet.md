@@ -56,7 +56,7 @@ In the field, hold the pins as follows.
 
 The supply current in this mode is 52.8 uA at tt, 1.8 V and 27 C.
 
-After a supply ramp of 10 us, V_i is within 0.1% of its final value 44 us after the ramp ends at tt (57 us at ss_cold, 40 us at ff_hot). From slower ramps, 1 ms and 10 ms, the tap of the bandgap alone is settled 2 ms after the ramp ends at every corner (startup_slow_ramp), and no row yet judges V_i of the whole circuit there. These figures hold for a supply that ramps up from 0 V. A dip below 1.62 V that stops the core without resetting the start-up leaves the filter's bypass open, so V_i then returns with the filter's time constant of about 230 us rather than at the start-up's pace.
+After a supply ramp of 10 us, V_i is within 0.1% of its final value 44 us after the ramp ends at tt (57 us at ss_cold, 40 us at ff_hot). From slower ramps, 1 ms and 10 ms, the tap of the bandgap alone is settled 2 ms after the ramp ends at every corner (startup_slow_ramp), and no row yet judges V_i of the whole circuit there. These figures hold for a supply that ramps up from 0 V. A dip below 1.62 V that stops the core without resetting the start-up leaves the filter's bypass open, so V_i then returns with the filter's time constant of about 230 us (15.2 MOhm times 15.1 pF) rather than at the start-up's pace.
 
 ## Trim procedure
 
